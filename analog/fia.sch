@@ -1,0 +1,328 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Floating inverter amplifier} 0 -900 0 0 0.5 0.5 {}
+T {Balance point rather than wells tied to the plates. The recharge switches leave a junction
+on each plate whichever well the pair sits in, so the pair is sized to hold both plates within
+0.3 V of the rails over CM 0.3 to 0.9 V: about -0.25 V for the bottom plate at CM 0.3 V and
+vdda + 0.25 V for the top plate at CM 0.9 V. The outputs reset to vref, not to a rail.} 0 -700 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
+C {opin.sym} -300 -220 0 0 {name=p3 lab=outp}
+C {opin.sym} -300 -180 0 0 {name=p4 lab=outn}
+C {ipin.sym} -300 -140 0 0 {name=p5 lab=clk}
+C {iopin.sym} -300 -100 0 0 {name=p6 lab=vref}
+C {iopin.sym} -300 -60 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -300 -20 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNP
+W=3.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=inp}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=sn}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {LVT NMOS in weak inversion carries most of the gain, 1.75 um2 for offset} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MNN
+W=3.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=outp}
+C {lab_pin.sym} 380 0 0 1 {name=l6 lab=inn}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=sn}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
+T {Matched to MNP} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -240 0 0 {name=MPP
+W=3
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -210 0 0 {name=l9 lab=outn}
+C {lab_pin.sym} -20 -240 0 1 {name=l10 lab=inp}
+C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=sp}
+C {lab_pin.sym} 20 -240 0 0 {name=l12 lab=vdda}
+T {HVT so the PMOS stays saturated with its drain at vref and CM 0.3 V. W sets the balance point} 60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -240 0 0 {name=MPN
+W=3
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -210 0 0 {name=l13 lab=outp}
+C {lab_pin.sym} 380 -240 0 1 {name=l14 lab=inn}
+C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=sp}
+C {lab_pin.sym} 420 -240 0 0 {name=l16 lab=vdda}
+T {Matched to MPP} 460 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -480 0 0 {name=MTP
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -450 0 0 {name=l17 lab=sp}
+C {lab_pin.sym} 180 -480 0 1 {name=l18 lab=clkb}
+C {lab_pin.sym} 220 -510 0 0 {name=l19 lab=top}
+C {lab_pin.sym} 220 -480 0 0 {name=l20 lab=vdda}
+T {Tail switch, HVT since it blocks vdda in power-down} 260 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MTN
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 210 0 0 {name=l21 lab=sn}
+C {lab_pin.sym} 180 240 0 1 {name=l22 lab=clkd}
+C {lab_pin.sym} 220 270 0 0 {name=l23 lab=bot}
+C {lab_pin.sym} 220 240 0 0 {name=l24 lab=vss}
+T {Tail switch, wide to keep its drop small. Closes after MRN opens} 260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -480 0 0 {name=MRP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -450 0 0 {name=l25 lab=top}
+C {lab_pin.sym} 780 -480 0 1 {name=l26 lab=clk}
+C {lab_pin.sym} 820 -510 0 0 {name=l27 lab=vdda}
+C {lab_pin.sym} 820 -480 0 0 {name=l28 lab=vdda}
+T {Recharge, restores C_RES well inside the reset half} 860 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MRN
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 210 0 0 {name=l29 lab=bot}
+C {lab_pin.sym} 780 240 0 1 {name=l30 lab=clkb}
+C {lab_pin.sym} 820 270 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 820 240 0 0 {name=l32 lab=vss}
+T {Recharge} 860 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -240 0 0 {name=MOP
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -210 0 0 {name=l33 lab=outp}
+C {lab_pin.sym} 1180 -240 0 1 {name=l34 lab=clk}
+C {lab_pin.sym} 1220 -270 0 0 {name=l35 lab=vref}
+C {lab_pin.sym} 1220 -240 0 0 {name=l36 lab=vdda}
+T {Output reset, LVT passes 1.2 V at ss_cold and is on in power-down} 1260 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MON
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 0 0 {name=l37 lab=outn}
+C {lab_pin.sym} 1180 0 0 1 {name=l38 lab=clk}
+C {lab_pin.sym} 1220 -30 0 0 {name=l39 lab=vref}
+C {lab_pin.sym} 1220 0 0 0 {name=l40 lab=vdda}
+T {Output reset} 1260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 240 0 0 {name=MDP
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=outp}
+C {lab_pin.sym} 1180 240 0 1 {name=l42 lab=clkb}
+C {lab_pin.sym} 1220 210 0 0 {name=l43 lab=outp}
+C {lab_pin.sym} 1220 240 0 0 {name=l44 lab=vdda}
+T {Dummy takes back the charge that MOP injects as it opens} 1260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MDN
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 510 0 0 {name=l45 lab=outn}
+C {lab_pin.sym} 1180 480 0 1 {name=l46 lab=clkb}
+C {lab_pin.sym} 1220 450 0 0 {name=l47 lab=outn}
+C {lab_pin.sym} 1220 480 0 0 {name=l48 lab=vdda}
+T {Dummy for MON} 1260 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -240 0 0 {name=MIP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -210 0 0 {name=l49 lab=clkb}
+C {lab_pin.sym} 1580 -240 0 1 {name=l50 lab=clk}
+C {lab_pin.sym} 1620 -270 0 0 {name=l51 lab=vdda}
+C {lab_pin.sym} 1620 -240 0 0 {name=l52 lab=vdda}
+T {Clock inverter, HVT for power-down leakage} 1660 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MIN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -30 0 0 {name=l53 lab=clkb}
+C {lab_pin.sym} 1580 0 0 1 {name=l54 lab=clk}
+C {lab_pin.sym} 1620 30 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1620 0 0 0 {name=l56 lab=vss}
+T {Clock inverter} 1660 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -240 0 0 {name=MIP2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -210 0 0 {name=l57 lab=clkd}
+C {lab_pin.sym} 1980 -240 0 1 {name=l58 lab=clkb}
+C {lab_pin.sym} 2020 -270 0 0 {name=l59 lab=vdda}
+C {lab_pin.sym} 2020 -240 0 0 {name=l60 lab=vdda}
+T {Second inverter delays the NMOS tail past the recharge} 2060 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MIN2
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 0 {name=l61 lab=clkd}
+C {lab_pin.sym} 1980 0 0 1 {name=l62 lab=clkb}
+C {lab_pin.sym} 2020 30 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l64 lab=vss}
+T {Clock inverter} 2060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CRES model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -150 0 0 {name=l65 lab=top}
+C {lab_pin.sym} 800 -90 0 0 {name=l66 lab=bot}
+T {C_RES 150 fF, C_RES x dV_S of 9.5 fC needs 63 mV of droop} 860 -80 0 0 0.2 0.2 {}

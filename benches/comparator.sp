@@ -1,0 +1,156 @@
+Comparator decision time, decision sign, energy and device stress
+
+.include ../analog/comparator.spice
+
+* Supplies and references
+Vdda vdda 0 {vdd}
+Vcomp vdda_comp 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 100
+Vcref cref_src 0 {vref}
+Rcref cref_src cref 100
+
+* Inputs, one case every 1.25 us, through 1 kOhm per side
+Vinp inp_src 0 pwl(0 0.3
++ 1.30u 0.3  1.31u 0.3005  2.55u 0.3005  2.56u 0.2995
++ 3.80u 0.2995  3.81u 0.4505  5.05u 0.4505  5.06u 0.4495
++ 6.30u 0.4495  6.31u 0.6005  7.55u 0.6005  7.56u 0.5995
++ 8.80u 0.5995  8.81u 0.7505  10.05u 0.7505  10.06u 0.7495
++ 11.30u 0.7495  11.31u 0.9005  12.55u 0.9005  12.56u 0.8995
++ 13.80u 0.8995  13.81u 1.5  15.05u 1.5  15.06u 0.3)
+Vinn inn_src 0 pwl(0 1.5
++ 1.30u 1.5  1.31u 0.2995  2.55u 0.2995  2.56u 0.3005
++ 3.80u 0.3005  3.81u 0.4495  5.05u 0.4495  5.06u 0.4505
++ 6.30u 0.4505  6.31u 0.5995  7.55u 0.5995  7.56u 0.6005
++ 8.80u 0.6005  8.81u 0.7495  10.05u 0.7495  10.06u 0.7505
++ 11.30u 0.7505  11.31u 0.8995  12.55u 0.8995  12.56u 0.9005
++ 13.80u 0.9005  13.81u 0.3  15.05u 0.3  15.06u 1.5)
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+* Sampler opens 550 ns into each case, comparator clock follows 50 ns later
+Vsample sample_src 0 pulse({vdd} 0 0.55u 1n 1n 0.45u 1.25u)
+Rsample sample_src sample 50
+Vclk clk_src 0 pulse(0 {vdd} 0.6u 1n 1n 0.311u 1.25u)
+Rclk clk_src clk 50
+
+* Samplers with the DAC arrays as top-plate loads, every bottom plate at vref
+xsample_p inp top_p sample vdda 0 sampler
+xsample_n inn top_n sample vdda 0 sampler
+xdac_p top_p 0 0 0 0 0 0 0 0 0 vref 0 dac
+xdac_n top_n 0 0 0 0 0 0 0 0 0 vref 0 dac
+cw_top_p top_p 0 50f
+cw_top_n top_n 0 50f
+
+* Comparator into the logic's input load
+xdut top_p top_n clk cref outp outn vdda_comp 0 comparator
+cw_outp outp 0 6f
+cw_outn outn 0 6f
+
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13
+.save v(top_p) v(top_n) v(clk) v(outp) v(outn) v(vdda_comp) v(cref_src) i(vcomp) i(vcref)
++ v(xdut.fia_outp) v(xdut.fia_outn) v(xdut.fia_clk) v(xdut.done)
++ v(xdut.xfia.top) v(xdut.xfia.bot) v(xdut.xfia.sp) v(xdut.xfia.sn) v(xdut.xfia.clkb)
+
+.control
+set num_threads=1
+echo "comparator: transient, 13 cases of 1.25 us"
+tran 0.1n 16.25u 0 1n
+
+* Derived waveforms
+let half = v(vdda_comp)[0] / 2
+let window = 311e-9
+let power = -(v(vdda_comp) * i(vcomp) + v(cref_src) * i(vcref))
+let top = v(xdut.xfia.top)
+let bot = v(xdut.xfia.bot)
+let reservoir = top - bot
+let fia_cm = (v(xdut.fia_outp) + v(xdut.fia_outn)) / 2
+let pair_vgs = max(abs(v(top_p) - v(xdut.xfia.sn)), abs(v(top_n) - v(xdut.xfia.sn)))
+let pair_vgs = max(pair_vgs, max(abs(v(xdut.xfia.sp) - v(top_p)), abs(v(xdut.xfia.sp) - v(top_n))))
+let pair_vds = max(abs(v(xdut.fia_outp) - v(xdut.xfia.sn)), abs(v(xdut.fia_outn) - v(xdut.xfia.sn)))
+let pair_vds = max(pair_vds, max(abs(v(xdut.xfia.sp) - v(xdut.fia_outp)), abs(v(xdut.xfia.sp) - v(xdut.fia_outn))))
+let tail_vgs = max(abs(v(xdut.fia_clk) - bot), abs(top - v(xdut.xfia.clkb)))
+let tail_vds = max(abs(v(xdut.xfia.sn) - bot), abs(top - v(xdut.xfia.sp)))
+
+* Cases alternate in sign, and the first one at 0 us sets the latch low
+let sign = 1
+let slowest = 0
+let fastest = 1e9
+let wrong = 0
+let energy_sum = 0
+let k = 1
+foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75 pos_0p9 neg_0p9 pos_fs neg_fs
+  let start = k * 1.25e-6
+  let rise_from = start + 0.59e-6
+  let rise_to = start + 0.62e-6
+  let stop = start + 1.25e-6
+  let t_clk = -1
+  meas tran t_clk when v(clk)=$&half rise=1 from=$&rise_from to=$&rise_to
+  let window_end = t_clk + window
+  let t_out = -1
+  if sign > 0
+    meas tran t_out when v(outp)=$&half rise=1 from=$&t_clk to=$&window_end
+  else
+    meas tran t_out when v(outp)=$&half fall=1 from=$&t_clk to=$&window_end
+  end
+  if t_out < 0
+    let delay = window * 1e9
+  else
+    let delay = (t_out - t_clk) * 1e9
+  end
+  let late = window_end - 5e-9
+  meas tran out_late find v(outp) at=$&late
+  meas tran outb_late find v(outn) at=$&late
+  if (out_late - outb_late) * sign < 0
+    let wrong = wrong + 1
+    echo "comparator: wrong sign in case $case"
+  end
+  let probe = t_clk + 0.3e-9
+  if t_out > 0
+    let probe = t_out
+  end
+  meas tran cm_at find fia_cm at=$&probe
+  meas tran top_at find top at=$&probe
+  meas tran bot_at find bot at=$&probe
+  meas tran top_max max top from=$&t_clk to=$&window_end
+  meas tran bot_min min bot from=$&t_clk to=$&window_end
+  meas tran vgs_max max pair_vgs from=$&t_clk to=$&window_end
+  meas tran vds_max max pair_vds from=$&t_clk to=$&window_end
+  meas tran tail_vgs_max max tail_vgs from=$&t_clk to=$&window_end
+  meas tran tail_vds_max max tail_vds from=$&t_clk to=$&window_end
+  meas tran reservoir_end find reservoir at=$&late
+  meas tran charge_energy integ power from=$&start to=$&stop
+  let energy = charge_energy * 1e15
+  echo "fia_cm_$case = $&cm_at"
+  echo "top_plate_$case = $&top_at"
+  echo "bottom_plate_$case = $&bot_at"
+  echo "top_plate_max_$case = $&top_max"
+  echo "bottom_plate_min_$case = $&bot_min"
+  echo "pair_vgs_max_$case = $&vgs_max"
+  echo "pair_vds_max_$case = $&vds_max"
+  echo "tail_vgs_max_$case = $&tail_vgs_max"
+  echo "tail_vds_max_$case = $&tail_vds_max"
+  echo "reservoir_end_$case = $&reservoir_end"
+  echo "energy_fj_$case = $&energy"
+  if k < 11
+    echo "decision_ns = $&delay"
+    let slowest = max(slowest, delay)
+    let fastest = min(fastest, delay)
+    let energy_sum = energy_sum + energy
+  else
+    echo "decision_fs_ns_$case = $&delay"
+  end
+  let sign = -sign
+  let k = k + 1
+end
+
+echo "comparator: summary"
+let decision_ratio = slowest / fastest
+let energy_fj = energy_sum / 10
+let wrong_decisions = wrong
+echo "decision_ratio = $&decision_ratio"
+echo "energy_fj = $&energy_fj"
+echo "wrong_decisions = $&wrong_decisions"
+.endc
+
+.end

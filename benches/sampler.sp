@@ -1,0 +1,152 @@
+Sampler tracking resistance, hold step and hold droop
+
+* Hold test circuit: sampler into the DAC with the top-plate wire load
+.subckt hold_test top sample vdda vrefsrc switch pin=0.9
+Vpin pin_src 0 {pin}
+Rpin pin_src in 1k
+xsampler in top sample vdda 0 sampler
+xdac top switch switch switch switch switch switch switch switch switch vref 0 dac
+Rref vrefsrc vref 100
+Cwire top 0 50f
+.ends
+
+* Supplies and reference
+Vdda vdda 0 {vdd}
+Vref vrefsrc 0 {vref}
+
+* Sample clock, open at 1 us
+Vsample sample_src 0 pulse({vdd} 0 1u 1n 1n 20u 40u)
+Rsample sample_src sample 50
+
+* Switch every bit 50 ns after opening for the worst hold
+Vswitch switch_src 0 pulse(0 {vddd} 1.05u 1n 1n 20u 40u)
+Rswitch switch_src switch 50
+
+* Hold circuits with every bit at vref
+xhold_0p3 top_0p3 sample vdda vrefsrc 0 hold_test pin=0.3
+xhold_0p6 top_0p6 sample vdda vrefsrc 0 hold_test pin=0.6
+xhold_0p9 top_0p9 sample vdda vrefsrc 0 hold_test pin=0.9
+xhold_1p2 top_1p2 sample vdda vrefsrc 0 hold_test pin=1.2
+xhold_1p45 top_1p45 sample vdda vrefsrc 0 hold_test pin=1.45
+xhold_1p5 top_1p5 sample vdda vrefsrc 0 hold_test pin=1.5
+
+* Hold circuits at the eight DC input pins, 0.9 V plus or minus half of -1.1 to 1.1 V
+xline_0 top_line_0 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 0 / 7}
+xline_1 top_line_1 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 1 / 7}
+xline_2 top_line_2 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 2 / 7}
+xline_3 top_line_3 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 3 / 7}
+xline_4 top_line_4 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 4 / 7}
+xline_5 top_line_5 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 5 / 7}
+xline_6 top_line_6 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 6 / 7}
+xline_7 top_line_7 sample vdda vrefsrc 0 hold_test pin={0.35 + 1.1 * 7 / 7}
+
+* Hold circuits whose top plate is pulled to about 0.3 V
+xswitched_1p45 top_sw_1p45 sample vdda vrefsrc switch hold_test pin=1.45
+xswitched_1p5 top_sw_1p5 sample vdda vrefsrc switch hold_test pin=1.5
+
+* Tracking resistance, 10 mV across the closed switch
+Vron_a_0p3 ron_a_0p3 0 0.305
+Vron_b_0p3 ron_b_0p3 0 0.295
+xron_0p3 ron_a_0p3 ron_b_0p3 sample vdda 0 sampler
+Vron_a_0p9 ron_a_0p9 0 0.905
+Vron_b_0p9 ron_b_0p9 0 0.895
+xron_0p9 ron_a_0p9 ron_b_0p9 sample vdda 0 sampler
+Vron_a_0p95 ron_a_0p95 0 0.955
+Vron_b_0p95 ron_b_0p95 0 0.945
+xron_0p95 ron_a_0p95 ron_b_0p95 sample vdda 0 sampler
+Vron_a_1p0 ron_a_1p0 0 1.005
+Vron_b_1p0 ron_b_1p0 0 0.995
+xron_1p0 ron_a_1p0 ron_b_1p0 sample vdda 0 sampler
+Vron_a_1p2 ron_a_1p2 0 1.205
+Vron_b_1p2 ron_b_1p2 0 1.195
+xron_1p2 ron_a_1p2 ron_b_1p2 sample vdda 0 sampler
+Vron_a_1p5 ron_a_1p5 0 1.505
+Vron_b_1p5 ron_b_1p5 0 1.495
+xron_1p5 ron_a_1p5 ron_b_1p5 sample vdda 0 sampler
+
+.control
+set num_threads=1
+save top_0p3 top_0p6 top_0p9 top_1p2 top_1p45 top_1p5 top_sw_1p45 top_sw_1p5
++ vron_a_0p3#branch vron_a_0p9#branch vron_a_0p95#branch vron_a_1p0#branch vron_a_1p2#branch
++ vron_a_1p5#branch
++ top_line_0 top_line_1 top_line_2 top_line_3 top_line_4 top_line_5 top_line_6 top_line_7
+echo "sampler: transient, open at 1 us, hold to 7.3 us"
+tran 2n 7.4u 0 5n
+
+echo "sampler: tracking resistance"
+meas tran iron_0p3 find i(vron_a_0p3) at=0.5u
+meas tran iron_0p9 find i(vron_a_0p9) at=0.5u
+meas tran iron_0p95 find i(vron_a_0p95) at=0.5u
+meas tran iron_1p0 find i(vron_a_1p0) at=0.5u
+meas tran iron_1p2 find i(vron_a_1p2) at=0.5u
+meas tran iron_1p5 find i(vron_a_1p5) at=0.5u
+let ron_0p3_ohm = -0.01 / iron_0p3
+let ron_0p9_ohm = -0.01 / iron_0p9
+let ron_0p95_ohm = -0.01 / iron_0p95
+let ron_1p0_ohm = -0.01 / iron_1p0
+let ron_1p2_ohm = -0.01 / iron_1p2
+let ron_1p5_ohm = -0.01 / iron_1p5
+print ron_0p3_ohm ron_0p9_ohm ron_0p95_ohm ron_1p0_ohm ron_1p2_ohm ron_1p5_ohm
+
+echo "sampler: hold step 200 ns after opening"
+meas tran held_0p3 find v(top_0p3) at=1.2u
+meas tran held_0p6 find v(top_0p6) at=1.2u
+meas tran held_0p9 find v(top_0p9) at=1.2u
+meas tran held_1p2 find v(top_1p2) at=1.2u
+meas tran held_1p5 find v(top_1p5) at=1.2u
+let hold_step_0p3_mv = (held_0p3 - 0.3) * 1000
+let hold_step_0p6_mv = (held_0p6 - 0.6) * 1000
+let hold_step_0p9_mv = (held_0p9 - 0.9) * 1000
+let hold_step_1p2_mv = (held_1p2 - 1.2) * 1000
+let hold_step_1p5_mv = (held_1p5 - 1.5) * 1000
+print hold_step_0p3_mv hold_step_0p6_mv hold_step_0p9_mv hold_step_1p2_mv hold_step_1p5_mv
+
+echo "sampler: differential hold error at the eight DC inputs"
+let line_pin = 0.35 + 1.1 * vector(8) / 7
+let line_vd = 2 * line_pin - 1.8
+let line_step = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  meas tran held_line_$k find v(top_line_$k) at=1.2u
+  let line_step[$k] = held_line_$k - line_pin[$k]
+end
+let line_error = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  let line_error[$k] = line_step[$k] - line_step[7 - $k]
+end
+
+* Fit a least-squares line against vd and keep the largest residual
+let line_slope = mean((line_vd - mean(line_vd)) * (line_error - mean(line_error)))
++ / mean((line_vd - mean(line_vd)) ^ 2)
+let line_residual = line_error - mean(line_error) - line_slope * (line_vd - mean(line_vd))
+let hold_gain_error_pct = line_slope * 100
+let hold_inl_lsb = vecmax(abs(line_residual)) / 2.344e-3
+print hold_gain_error_pct hold_inl_lsb
+
+echo "sampler: droop over 6 us with the top plate at the pin"
+meas tran start_1p45 find v(top_1p45) at=1.1u
+meas tran end_1p45 find v(top_1p45) at=7.1u
+meas tran start_1p5 find v(top_1p5) at=1.1u
+meas tran end_1p5 find v(top_1p5) at=7.1u
+let droop_static_1p45_mv = abs(end_1p45 - start_1p45) * 1000
+let droop_static_1p5_mv = abs(end_1p5 - start_1p5) * 1000
+print droop_static_1p45_mv droop_static_1p5_mv
+
+echo "sampler: droop over 6 us with every bit switched"
+meas tran start_sw_1p45 find v(top_sw_1p45) at=1.3u
+meas tran end_sw_1p45 find v(top_sw_1p45) at=7.3u
+meas tran start_sw_1p5 find v(top_sw_1p5) at=1.3u
+meas tran end_sw_1p5 find v(top_sw_1p5) at=7.3u
+let droop_switched_1p45_mv = abs(end_sw_1p45 - start_sw_1p45) * 1000
+let droop_switched_1p5_mv = abs(end_sw_1p5 - start_sw_1p5) * 1000
+let top_switched_1p5_v = start_sw_1p5
+print droop_switched_1p45_mv droop_switched_1p5_mv top_switched_1p5_v
+
+* Judge the hold with the top plate left at the pin for 6 us, the stricter case. The switched
+* hold above is what a full-scale conversion sees, and is printed beside it.
+echo "sampler: droop with the top plate at the pin"
+let droop_1p45_mv = droop_static_1p45_mv
+let droop_1p5_mv = droop_static_1p5_mv
+print droop_1p45_mv droop_1p5_mv
+.endc
+
+.end

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below holds a
+failing case worked through the plan, the fix taken, and the test or run that covers it. A finding whose
+part is not built yet has its row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - FIA outputs reset to VSS leave the NMOS latch pair off. Reset to VDDA leaves 0.3 V of NMOS gate
+       drive at CM 0.3 V, and the FIA gain falls from about 16 to 0.002.
+     - blocks decision time
+     - Outputs reset to VREF (1.2 V), where both halves of the pair and the latch pair conduct.
+     - ``comparator`` bench, every corner: ``fia_cm_*`` prints and ``wrong_decisions`` (project row
+       ``comparator_sign``) for ±1 mV at CM 0.3 and 0.9 V.
+   * - R2
+     - An unsized balance point puts the reservoir's bottom plate near −0.37 V at ff_hot and CM 0.3 V,
+       forward biasing four source junctions. At the full-scale first decision a PMOS sees 2.47 V.
+     - erodes margin
+     - Pair wells tied to the plates (PMOS body on the top plate, NMOS in an isolated p-well on the bottom
+       plate), so no plate junction is forward biased. Device voltages are printed.
+     - ``comparator`` bench: plate extremes, bulk currents and largest VGS and VDS at ±1 mV (CM 0.3, 0.9 V)
+       and ±1.2 V (CM 0.9 V), every corner.
+   * - R3
+     - With the tail held on for 312 ns the pair drains C_RES to about VTHN + VTHP, costing 160 to 320 fJ.
+     - erodes margin (energy)
+     - The tail switches open once the latch has decided.
+     - ``comparator`` bench prints ``energy_fj`` and the reservoir voltage at the end of evaluation.
+   * - R4
+     - A 5.4 fC reservoir swing leaves the FIA at 399 µV alone, so the latch cannot fit the noise budget.
+     - erodes margin (noise)
+     - FIA 0.3 mV with C_RES·ΔV_S ≥ 9.5 fC, latch 0.26 mV referred through the FIA gain.
+     - ``comparator_noise`` prints both parts and the FIA gain, as estimates.
+   * - R5
+     - An LVT PMOS of L 0.35 µm leaks 6.3 nA/µm in hold with a 1.45 V pin at ff, 85 C, 1.62 V.
+     - blocks DC linearity at a crossing
+     - LVT PMOS of about 1 µm length. The droop with a 1.5 V pin is still over budget (see the second
+       review, case 1).
+     - ``sampler`` bench: droop at 1.45 and 1.5 V pins and hold step against pin voltage, every corner, and
+       project row ``sampler_droop`` at ff, 85 C, 1.62 V.
+   * - R6
+     - DAC weights taken from the DAC alone leave out the top-plate wire, comparator and sampler loads (5 to
+       10 LSB at ±1.1 V). The hold step is a gain term of 1.4 to 2 LSB.
+     - blocks model agreement
+     - Model weights from a simulation of the whole top-plate network, and the hold step applied.
+     - Comes with the model (``model_agreement``); pending.
+   * - R7
+     - Parking the bottom plates at VSS with the sampler closed kicks a top plate 1.18 V past the input.
+     - erodes margin
+     - Bottom plates park at VREF. Power-down in mid-conversion returns them to VREF.
+     - ``adc_wake`` enters power-down in cycles 2 and 9 and prints the top plates' extremes.
+   * - R8
+     - A wake bench with 50 µs of power-down per input simulates 565 µs, beyond the deck time cap.
+     - erodes margin (CI time)
+     - 5 µs of power-down, an explicit maximum step, every long deck under 5 CPU-minutes.
+     - CPU seconds of the long decks at ss_cold and the CI wall time, recorded in the README.
+   * - R9
+     - The locked comparator rows would be judged on the schematic, never on the extraction.
+     - blocks decision time as written
+     - Once drawn, the comparator gets its layout key, so the locked rows run on its extraction.
+     - Comes with the layout; pending.
+   * - R10
+     - Eight equal steps of 134.1 LSB leave an ideal quantizer 0.405 LSB off its fitted line, and 0.583 LSB
+       with a 0.7 LSB offset.
+     - erodes margin (DC linearity at tt)
+     - Converter budget 0.4 LSB at tt. The post script prints the floor beside the figure.
+     - Known-answer unit tests (0.405 and 0.583 LSB) and ``floor_lsb`` printed by ``adc_dc``.

@@ -1,0 +1,165 @@
+"""Converter bench measurements"""
+
+import io
+import os
+import sys
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import adc_post  # noqa: E402
+import linearity  # noqa: E402
+import supply  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+EIGHT_INPUTS = [-1.1 + 2.2 * k / 7 for k in range(8)]
+
+
+def on_line(codes, slope):
+    """Inputs that put the given codes exactly on a line of this slope through the ideal midpoint."""
+    return [(code - linearity.MID_CODE) / slope for code in codes]
+
+
+class LineError(unittest.TestCase):
+    def test_quantization_floor_known_answers(self):
+        self.assertAlmostEqual(linearity.quantization_floor(EIGHT_INPUTS), 0.405, places=3)
+        self.assertAlmostEqual(linearity.quantization_floor(EIGHT_INPUTS, 0.7), 0.583, places=3)
+
+    def test_one_code_off_the_line(self):
+        # A lone code 4 LSB off, fourth of eight, leaves 4 * (1 - 1/8 - 0.25/42) after the fit
+        base = [42 + 134 * k for k in range(8)]
+        for sign in (1, -1):
+            codes = list(base)
+            codes[3] += 4 * sign
+            self.assertAlmostEqual(linearity.line_error(EIGHT_INPUTS, codes), 3.476190, places=5)
+
+    def test_worst_of_two_in_both_orders(self):
+        # Residuals 5.071 and -2.071, mirrored between the two cases
+        base = [42 + 134 * k for k in range(8)]
+        first, second = list(base), list(base)
+        first[2] += 6
+        first[5] -= 2
+        second[2] -= 2
+        second[5] += 6
+        self.assertAlmostEqual(linearity.line_error(EIGHT_INPUTS, first), 5.071429, places=5)
+        self.assertAlmostEqual(linearity.line_error(EIGHT_INPUTS, second), 5.071429, places=5)
+
+    def test_offset_and_gain_signs(self):
+        codes = [100, 250, 400, 512, 600, 750, 900, 1000]
+        inputs = on_line(codes, linearity.IDEAL_SLOPE)
+        shifted = linearity.summary(inputs, [code + 5 for code in codes])
+        self.assertAlmostEqual(shifted["offset_lsb"], 5.0, places=6)
+        self.assertAlmostEqual(shifted["gain_error_pct"], 0.0, places=6)
+        self.assertAlmostEqual(shifted["line_error_lsb"], 0.0, places=6)
+        lowered = linearity.summary(inputs, [code - 5 for code in codes])
+        self.assertAlmostEqual(lowered["offset_lsb"], -5.0, places=6)
+        steep = linearity.summary(on_line(codes, linearity.IDEAL_SLOPE * 1.02), codes)
+        self.assertAlmostEqual(steep["gain_error_pct"], 2.0, places=6)
+        flat = linearity.summary(on_line(codes, linearity.IDEAL_SLOPE * 0.98), codes)
+        self.assertAlmostEqual(flat["gain_error_pct"], -2.0, places=6)
+
+    def test_stuck_or_reversed_codes_fail(self):
+        with self.assertRaisesRegex(linearity.LinearityError, "slope"):
+            linearity.summary(EIGHT_INPUTS, [1023] * 8)
+        with self.assertRaisesRegex(linearity.LinearityError, "slope"):
+            linearity.summary(EIGHT_INPUTS, [linearity.ideal_code(-x) for x in EIGHT_INPUTS])
+        with self.assertRaisesRegex(linearity.LinearityError, "slope"):
+            linearity.summary(EIGHT_INPUTS, [linearity.ideal_code(x / 2) for x in EIGHT_INPUTS])
+
+    def test_bad_points_fail(self):
+        with self.assertRaises(linearity.LinearityError):
+            linearity.summary(EIGHT_INPUTS, [1, 2, 3])
+        with self.assertRaises(linearity.LinearityError):
+            linearity.summary(EIGHT_INPUTS, [float("nan")] * 8)
+        with self.assertRaises(linearity.LinearityError):
+            linearity.summary(EIGHT_INPUTS, [42, 176, 310, 444, 579, 713, 847, 1024])
+        with self.assertRaises(linearity.LinearityError):
+            linearity.summary([0.1] * 8, list(range(8)))
+
+
+class SupplyCurrent(unittest.TestCase):
+    def test_drawn_current_sign(self):
+        self.assertEqual(supply.drawn(-2e-6), 2e-6)
+        self.assertEqual(supply.drawn(3e-7), 0.0)
+
+    def test_returned_current_is_not_subtracted(self):
+        # vdda delivers 210 nA, of which 150 nA flows back into vref
+        total = supply.total_drawn({"vdda": -210e-9, "vref": 150e-9})
+        self.assertAlmostEqual(total, 210e-9, delta=1e-15)
+        self.assertAlmostEqual(supply.total_drawn({"vref": 150e-9, "vdda": -210e-9}), 210e-9, delta=1e-15)
+
+    def test_power(self):
+        watts = supply.power({"vdda": (1.8, -1e-6), "vref": (1.2, -0.5e-6)})
+        self.assertAlmostEqual(watts, 2.4e-6, delta=1e-15)
+        self.assertAlmostEqual(supply.power({"vdda": (1.8, -1e-6), "vref": (1.2, 0.5e-6)}), 1.8e-6, delta=1e-15)
+
+    def test_bad_supplies_fail(self):
+        with self.assertRaises(supply.SupplyError):
+            supply.total_drawn({})
+        with self.assertRaises(supply.SupplyError):
+            supply.drawn(float("nan"))
+        with self.assertRaises(supply.SupplyError):
+            supply.power({"vdda": (0, -1e-6)})
+
+
+class BenchLogs(unittest.TestCase):
+    def run_post(self, bench, case):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = adc_post.main([bench, str(CASES / case)])
+        figures = {}
+        for line in out.getvalue().splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        return status, figures, err.getvalue()
+
+    def setUp(self):
+        self.saved = {name: os.environ.get(name) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF")}
+        os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_VREF"] = "1.8", "1.2"
+
+    def tearDown(self):
+        for name, value in self.saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+    def test_dc_log(self):
+        status, figures, _ = self.run_post("dc", "adc_dc_run.log")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["line_error_lsb"], 3.4762, delta=2e-4)
+        self.assertAlmostEqual(figures["power_uw"], 1.8 * 0.8 + 1.2 * 0.25, places=4)
+
+    def test_wake_log(self):
+        status, figures, _ = self.run_post("wake", "adc_wake_run.log")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["wake_shift_lsb"], 20)
+        self.assertGreater(figures["line_error_lsb"], 19)
+        self.assertLess(figures["wake_own_line_error_lsb"], 1)
+
+    def test_pd_log(self):
+        status, figures, _ = self.run_post("pd", "adc_pd_run.log")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["current_na"], 210, places=6)
+        self.assertAlmostEqual(figures["vref_drawn_na"], 0, places=6)
+
+    def test_garbled_and_missing_logs_fail(self):
+        for bench, case in (("dc", "adc_dc_garbled.log"), ("dc", "adc_dc_missing_code.log"), ("pd", "adc_pd_garbled.log"), ("pd", "adc_pd_nan.log"),
+                            ("dc", "no_such_file.log")):
+            status, figures, message = self.run_post(bench, case)
+            self.assertEqual(status, 1, case)
+            self.assertEqual(figures, {})
+            self.assertIn("error:", message)
+
+    def test_missing_corner_voltage_fails(self):
+        del os.environ["SIGNOFF_VREF"]
+        status, _, message = self.run_post("dc", "adc_dc_run.log")
+        self.assertEqual(status, 1)
+        self.assertIn("SIGNOFF_VREF", message)
+
+
+if __name__ == "__main__":
+    unittest.main()
