@@ -7,10 +7,10 @@ xclk_p clkb clk vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as
 xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Delay the latch clock so the pre-amplifier integrates first
-xdelay1_p delay1 clkb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay1_n delay1 clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2_p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay1_p delay1 clkb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay1_n delay1 clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay2_p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_clk_p latch_clk delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_clk_n latch_clk delay2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -14,12 +14,12 @@ Cwire top 0 50f
 Vdda vdda 0 {vdd}
 Vref vrefsrc 0 {vref}
 
-* Sample clock, open at 1 us
-Vsample sample_src 0 pulse({vdd} 0 1u 1n 1n 20u 40u)
+* Sample clock, one conversion-length hold to charge the gate boost, then 3 us of tracking, open at 4.2 us
+Vsample sample_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 1.2u 0 1.201u {vdd} 4.2u {vdd} 4.201u 0)
 Rsample sample_src sample 50
 
 * Switch every bit 50 ns after opening for the worst hold
-Vswitch switch_src 0 pulse(0 {vddd} 1.05u 1n 1n 20u 40u)
+Vswitch switch_src 0 pulse(0 {vddd} 4.25u 1n 1n 20u 40u)
 Rswitch switch_src switch 50
 
 * Hold circuits with every bit at vref
@@ -70,16 +70,16 @@ save top_0p3 top_0p6 top_0p9 top_1p2 top_1p45 top_1p5 top_sw_1p45 top_sw_1p5
 + vron_a_0p3#branch vron_a_0p9#branch vron_a_0p95#branch vron_a_1p0#branch vron_a_1p2#branch
 + vron_a_1p5#branch
 + top_line_0 top_line_1 top_line_2 top_line_3 top_line_4 top_line_5 top_line_6 top_line_7
-echo "sampler: transient, open at 1 us, hold to 7.3 us"
-tran 2n 7.4u 0 5n
+echo "sampler: transient, open at 4.2 us, hold to 10.5 us"
+tran 2n 10.6u 0 5n
 
 echo "sampler: tracking resistance"
-meas tran iron_0p3 find i(vron_a_0p3) at=0.5u
-meas tran iron_0p9 find i(vron_a_0p9) at=0.5u
-meas tran iron_0p95 find i(vron_a_0p95) at=0.5u
-meas tran iron_1p0 find i(vron_a_1p0) at=0.5u
-meas tran iron_1p2 find i(vron_a_1p2) at=0.5u
-meas tran iron_1p5 find i(vron_a_1p5) at=0.5u
+meas tran iron_0p3 find i(vron_a_0p3) at=4u
+meas tran iron_0p9 find i(vron_a_0p9) at=4u
+meas tran iron_0p95 find i(vron_a_0p95) at=4u
+meas tran iron_1p0 find i(vron_a_1p0) at=4u
+meas tran iron_1p2 find i(vron_a_1p2) at=4u
+meas tran iron_1p5 find i(vron_a_1p5) at=4u
 let ron_0p3_ohm = -0.01 / iron_0p3
 let ron_0p9_ohm = -0.01 / iron_0p9
 let ron_0p95_ohm = -0.01 / iron_0p95
@@ -89,11 +89,11 @@ let ron_1p5_ohm = -0.01 / iron_1p5
 print ron_0p3_ohm ron_0p9_ohm ron_0p95_ohm ron_1p0_ohm ron_1p2_ohm ron_1p5_ohm
 
 echo "sampler: hold step 200 ns after opening"
-meas tran held_0p3 find v(top_0p3) at=1.2u
-meas tran held_0p6 find v(top_0p6) at=1.2u
-meas tran held_0p9 find v(top_0p9) at=1.2u
-meas tran held_1p2 find v(top_1p2) at=1.2u
-meas tran held_1p5 find v(top_1p5) at=1.2u
+meas tran held_0p3 find v(top_0p3) at=4.4u
+meas tran held_0p6 find v(top_0p6) at=4.4u
+meas tran held_0p9 find v(top_0p9) at=4.4u
+meas tran held_1p2 find v(top_1p2) at=4.4u
+meas tran held_1p5 find v(top_1p5) at=4.4u
 let hold_step_0p3_mv = (held_0p3 - 0.3) * 1000
 let hold_step_0p6_mv = (held_0p6 - 0.6) * 1000
 let hold_step_0p9_mv = (held_0p9 - 0.9) * 1000
@@ -106,7 +106,7 @@ let line_pin = 0.35 + 1.1 * vector(8) / 7
 let line_vd = 2 * line_pin - 1.8
 let line_step = vector(8)
 foreach k 0 1 2 3 4 5 6 7
-  meas tran held_line_$k find v(top_line_$k) at=1.2u
+  meas tran held_line_$k find v(top_line_$k) at=4.4u
   let line_step[$k] = held_line_$k - line_pin[$k]
 end
 let line_error = vector(8)
@@ -123,19 +123,19 @@ let hold_inl_lsb = vecmax(abs(line_residual)) / 2.344e-3
 print hold_gain_error_pct hold_inl_lsb
 
 echo "sampler: droop over 6 us with the top plate at the pin"
-meas tran start_1p45 find v(top_1p45) at=1.1u
-meas tran end_1p45 find v(top_1p45) at=7.1u
-meas tran start_1p5 find v(top_1p5) at=1.1u
-meas tran end_1p5 find v(top_1p5) at=7.1u
+meas tran start_1p45 find v(top_1p45) at=4.3u
+meas tran end_1p45 find v(top_1p45) at=10.3u
+meas tran start_1p5 find v(top_1p5) at=4.3u
+meas tran end_1p5 find v(top_1p5) at=10.3u
 let droop_static_1p45_mv = abs(end_1p45 - start_1p45) * 1000
 let droop_static_1p5_mv = abs(end_1p5 - start_1p5) * 1000
 print droop_static_1p45_mv droop_static_1p5_mv
 
 echo "sampler: droop over 6 us with every bit switched"
-meas tran start_sw_1p45 find v(top_sw_1p45) at=1.3u
-meas tran end_sw_1p45 find v(top_sw_1p45) at=7.3u
-meas tran start_sw_1p5 find v(top_sw_1p5) at=1.3u
-meas tran end_sw_1p5 find v(top_sw_1p5) at=7.3u
+meas tran start_sw_1p45 find v(top_sw_1p45) at=4.5u
+meas tran end_sw_1p45 find v(top_sw_1p45) at=10.5u
+meas tran start_sw_1p5 find v(top_sw_1p5) at=4.5u
+meas tran end_sw_1p5 find v(top_sw_1p5) at=10.5u
 let droop_switched_1p45_mv = abs(end_sw_1p45 - start_sw_1p45) * 1000
 let droop_switched_1p5_mv = abs(end_sw_1p5 - start_sw_1p5) * 1000
 let top_switched_1p5_v = start_sw_1p5

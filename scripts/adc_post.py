@@ -78,16 +78,24 @@ def dc_figures(text):
 
 
 def wake_figures(text):
-    """Wake codes against the line fitted through the same inputs converted in continuous running."""
+    """Wake codes against their own line and against the line of the same inputs in continuous running.
+
+    A first conversion that is stuck, shifted or scaled still fits a line of its own, so the continuous
+    line is the reference as well.
+    """
     inputs, woken, running = series(text, "adc_vin"), codes(text, "wake_code"), codes(text, "run_code")
+    pulses = scalar(text, "valid_count")
+    if abs(pulses - 2 * len(inputs)) > 0.01:
+        raise LogError(f"{pulses:g} valid pulses for {len(inputs)} inputs, so codes and inputs may not pair up")
     reference = linearity.summary(inputs, running)
     linearity.check_points(inputs, woken)
     slope, intercept = linearity.fit_line(inputs, running)
     own_slope, _ = linearity.fit_line(inputs, woken)
     linearity.check_slope(own_slope)
+    own = linearity.line_error(inputs, woken)
     return {
-        "line_error_lsb": linearity.line_error(inputs, woken, (slope, intercept)),
-        "wake_own_line_error_lsb": linearity.line_error(inputs, woken),
+        "line_error_lsb": max(own, linearity.line_error(inputs, woken, (slope, intercept))),
+        "wake_own_line_error_lsb": own,
         "wake_shift_lsb": max(abs(a - b) for a, b in zip(woken, running)),
         "run_line_error_lsb": reference["line_error_lsb"],
         "floor_lsb": reference["floor_lsb"],

@@ -148,7 +148,7 @@ class BenchLogs(unittest.TestCase):
 
     def test_garbled_and_missing_logs_fail(self):
         for bench, case in (("dc", "adc_dc_garbled.log"), ("dc", "adc_dc_missing_code.log"), ("pd", "adc_pd_garbled.log"), ("pd", "adc_pd_nan.log"),
-                            ("dc", "no_such_file.log")):
+                            ("dc", "no_such_file.log"), ("wake", "adc_wake_extra_valid.log")):
             status, figures, message = self.run_post(bench, case)
             self.assertEqual(status, 1, case)
             self.assertEqual(figures, {})
