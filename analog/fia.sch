@@ -6,10 +6,13 @@ V {}
 S {}
 E {}
 T {Floating inverter amplifier} 0 -900 0 0 0.5 0.5 {}
-T {Balance point rather than wells tied to the plates. The recharge switches leave a junction
-on each plate whichever well the pair sits in, so the pair is sized to hold both plates within
-0.3 V of the rails over CM 0.3 to 0.9 V: about -0.25 V for the bottom plate at CM 0.3 V and
-vdda + 0.25 V for the top plate at CM 0.9 V. The outputs reset to vref, not to a rail.} 0 -700 0 0 0.2 0.2 {}
+T {Balance point rather than wells tied to the plates. The recharge switches leave a junction on each
+plate whichever well the pair sits in, so the pair is sized to keep the plates within 0.3 V of the rails
+for a small input: the bottom plate stays above -0.26 V at CM 0.3 V and the top plate settles below
+vdda + 0.3 V at CM 0.9 V, with a short peak of vdda + 0.35 V at ss_cold as the outputs are released.
+At the full-scale first decision both outputs reach the plates, which puts the top plate
+near vref plus half the reservoir voltage, up to 0.4 V above vdda at 1.62 V. No balance point avoids that.
+Rising clock order: MRN opens, MTP closes, MRP opens, MTN closes, then the outputs are released.} 0 -800 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 -220 0 0 {name=p3 lab=outp}
@@ -95,7 +98,7 @@ C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 420 -240 0 0 {name=l16 lab=vdda}
 T {Matched to MPP} 460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -480 0 0 {name=MTP
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -114,7 +117,7 @@ C {lab_pin.sym} 220 -510 0 0 {name=l19 lab=top}
 C {lab_pin.sym} 220 -480 0 0 {name=l20 lab=vdda}
 T {Tail switch, HVT since it blocks vdda in power-down} 260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MTN
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -131,9 +134,9 @@ C {lab_pin.sym} 220 210 0 0 {name=l21 lab=sn}
 C {lab_pin.sym} 180 240 0 1 {name=l22 lab=clkd}
 C {lab_pin.sym} 220 270 0 0 {name=l23 lab=bot}
 C {lab_pin.sym} 220 240 0 0 {name=l24 lab=vss}
-T {Tail switch, wide to keep its drop small. Closes after MRN opens} 260 280 0 0 0.2 0.2 {}
+T {Tail switch, drops about 20 mV} 260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -480 0 0 {name=MRP
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -147,12 +150,12 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -450 0 0 {name=l25 lab=top}
-C {lab_pin.sym} 780 -480 0 1 {name=l26 lab=clk}
+C {lab_pin.sym} 780 -480 0 1 {name=l26 lab=clkd}
 C {lab_pin.sym} 820 -510 0 0 {name=l27 lab=vdda}
 C {lab_pin.sym} 820 -480 0 0 {name=l28 lab=vdda}
-T {Recharge, restores C_RES well inside the reset half} 860 -440 0 0 0.2 0.2 {}
+T {Recharge, released one gate after MTP closes so that sp charges from vdda} 860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MRN
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -185,7 +188,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 -210 0 0 {name=l33 lab=outp}
-C {lab_pin.sym} 1180 -240 0 1 {name=l34 lab=clk}
+C {lab_pin.sym} 1180 -240 0 1 {name=l34 lab=clkdd}
 C {lab_pin.sym} 1220 -270 0 0 {name=l35 lab=vref}
 C {lab_pin.sym} 1220 -240 0 0 {name=l36 lab=vdda}
 T {Output reset, LVT passes 1.2 V at ss_cold and is on in power-down} 1260 -200 0 0 0.2 0.2 {}
@@ -204,7 +207,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 30 0 0 {name=l37 lab=outn}
-C {lab_pin.sym} 1180 0 0 1 {name=l38 lab=clk}
+C {lab_pin.sym} 1180 0 0 1 {name=l38 lab=clkdd}
 C {lab_pin.sym} 1220 -30 0 0 {name=l39 lab=vref}
 C {lab_pin.sym} 1220 0 0 0 {name=l40 lab=vdda}
 T {Output reset} 1260 40 0 0 0.2 0.2 {}
@@ -223,7 +226,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=outp}
-C {lab_pin.sym} 1180 240 0 1 {name=l42 lab=clkb}
+C {lab_pin.sym} 1180 240 0 1 {name=l42 lab=clkdb}
 C {lab_pin.sym} 1220 210 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 1220 240 0 0 {name=l44 lab=vdda}
 T {Dummy takes back the charge that MOP injects as it opens} 1260 280 0 0 0.2 0.2 {}
@@ -242,7 +245,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 510 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 1180 480 0 1 {name=l46 lab=clkb}
+C {lab_pin.sym} 1180 480 0 1 {name=l46 lab=clkdb}
 C {lab_pin.sym} 1220 450 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 1220 480 0 0 {name=l48 lab=vdda}
 T {Dummy for MON} 1260 520 0 0 0.2 0.2 {}
@@ -302,7 +305,7 @@ C {lab_pin.sym} 2020 -210 0 0 {name=l57 lab=clkd}
 C {lab_pin.sym} 1980 -240 0 1 {name=l58 lab=clkb}
 C {lab_pin.sym} 2020 -270 0 0 {name=l59 lab=vdda}
 C {lab_pin.sym} 2020 -240 0 0 {name=l60 lab=vdda}
-T {Second inverter delays the NMOS tail past the recharge} 2060 -200 0 0 0.2 0.2 {}
+T {Closes the NMOS tail one gate after MRN opens} 2060 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MIN2
 W=0.5
 L=0.15
@@ -322,7 +325,91 @@ C {lab_pin.sym} 1980 0 0 1 {name=l62 lab=clkb}
 C {lab_pin.sym} 2020 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l64 lab=vss}
 T {Clock inverter} 2060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 -240 0 0 {name=MIP3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -210 0 0 {name=l65 lab=clkdb}
+C {lab_pin.sym} 2380 -240 0 1 {name=l66 lab=clkd}
+C {lab_pin.sym} 2420 -270 0 0 {name=l67 lab=vdda}
+C {lab_pin.sym} 2420 -240 0 0 {name=l68 lab=vdda}
+T {Minimum size, drives the dummies} 2460 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MIN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -30 0 0 {name=l69 lab=clkdb}
+C {lab_pin.sym} 2380 0 0 1 {name=l70 lab=clkd}
+C {lab_pin.sym} 2420 30 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 2420 0 0 0 {name=l72 lab=vss}
+T {Clock inverter} 2460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -240 0 0 {name=MIP4
+W=0.42
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -210 0 0 {name=l73 lab=clkdd}
+C {lab_pin.sym} 2780 -240 0 1 {name=l74 lab=clkdb}
+C {lab_pin.sym} 2820 -270 0 0 {name=l75 lab=vdda}
+C {lab_pin.sym} 2820 -240 0 0 {name=l76 lab=vdda}
+T {Long PMOS holds the outputs at vref while the plates settle} 2860 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MIN4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -30 0 0 {name=l77 lab=clkdd}
+C {lab_pin.sym} 2780 0 0 1 {name=l78 lab=clkdb}
+C {lab_pin.sym} 2820 30 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 2820 0 0 0 {name=l80 lab=vss}
+T {Clock inverter} 2860 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=COP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 210 0 0 {name=l81 lab=outp}
+C {lab_pin.sym} 1600 270 0 0 {name=l82 lab=vss}
+T {Output load, 9 fF, limits the output CM shift as the plates settle} 1660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 480 0 0 {name=CON model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 450 0 0 {name=l83 lab=outn}
+C {lab_pin.sym} 1600 510 0 0 {name=l84 lab=vss}
+T {Output load} 1660 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CRES model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -150 0 0 {name=l65 lab=top}
-C {lab_pin.sym} 800 -90 0 0 {name=l66 lab=bot}
-T {C_RES 150 fF, C_RES x dV_S of 9.5 fC needs 63 mV of droop} 860 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -150 0 0 {name=l85 lab=top}
+C {lab_pin.sym} 800 -90 0 0 {name=l86 lab=bot}
+T {C_RES 150 fF, reaches 9.5 fC of C_RES x dV_S at 63 mV of droop} 860 -80 0 0 0.2 0.2 {}

@@ -6,10 +6,10 @@ V {}
 S {}
 E {}
 T {StrongARM latch} 0 -900 0 0 0.5 0.5 {}
-T {latn falls first when inp is above inn, which sets q. done is low in reset and
-rises as soon as either latch node falls, so it can quench the pre-amplifier.
-The SR latch hangs on buffers because its NAND gates load latn and latp
-by the state of q, which gave the latch a hysteresis of tens of mV.} 0 -800 0 0 0.2 0.2 {}
+T {latn falls first when inp is above inn, which sets q. done is low in reset and rises as soon as
+either latch node falls, so it can quench the pre-amplifier. The SR latch and done are driven through
+buffers, because the NAND gates would load latn and latp according to the state of q and give the
+latch a hysteresis larger than the input it must resolve.} 0 -800 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=clk}
@@ -19,7 +19,7 @@ C {opin.sym} -300 -100 0 0 {name=p6 lab=done}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MT
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -38,7 +38,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 240 0 0 {name=l4 lab=vss}
 T {Tail, off in reset so the latch draws no static current} 260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 T {Input pair, conducts well with its gates near vref} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -76,7 +76,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
 T {Matched to M1} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=M3
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -95,7 +95,7 @@ C {lab_pin.sym} 20 -210 0 0 {name=l15 lab=xn}
 C {lab_pin.sym} 20 -240 0 0 {name=l16 lab=vss}
 T {Cross-coupled NMOS} 60 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=M4
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -114,7 +114,7 @@ C {lab_pin.sym} 420 -210 0 0 {name=l19 lab=xp}
 C {lab_pin.sym} 420 -240 0 0 {name=l20 lab=vss}
 T {Matched to M3} 460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -480 0 0 {name=M5
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 -510 0 0 {name=l23 lab=vdda}
 C {lab_pin.sym} 20 -480 0 0 {name=l24 lab=vdda}
 T {Cross-coupled PMOS, HVT for power-down leakage} 60 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -480 0 0 {name=M6
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -152,7 +152,7 @@ C {lab_pin.sym} 420 -510 0 0 {name=l27 lab=vdda}
 C {lab_pin.sym} 420 -480 0 0 {name=l28 lab=vdda}
 T {Matched to M5} 460 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -480 0 0 {name=M7
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -171,7 +171,7 @@ C {lab_pin.sym} 820 -510 0 0 {name=l31 lab=vdda}
 C {lab_pin.sym} 820 -480 0 0 {name=l32 lab=vdda}
 T {Precharge} 860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -480 0 0 {name=M8
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1220 -510 0 0 {name=l35 lab=vdda}
 C {lab_pin.sym} 1220 -480 0 0 {name=l36 lab=vdda}
 T {Precharge} 1260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -240 0 0 {name=M9
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -209,7 +209,7 @@ C {lab_pin.sym} 820 -270 0 0 {name=l39 lab=vdda}
 C {lab_pin.sym} 820 -240 0 0 {name=l40 lab=vdda}
 T {Precharge of the pair drains avoids a stale decision} 860 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -240 0 0 {name=M10
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1220 -270 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 1220 -240 0 0 {name=l44 lab=vdda}
 T {Precharge} 1260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -480 0 0 {name=M11
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1620 -510 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 1620 -480 0 0 {name=l48 lab=vdda}
 T {SR latch NAND, minimum size} 1660 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -480 0 0 {name=M12
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -266,7 +266,7 @@ C {lab_pin.sym} 2020 -510 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 2020 -480 0 0 {name=l52 lab=vdda}
 T {SR latch NAND} 2060 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -240 0 0 {name=M13
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1620 -210 0 0 {name=l55 lab=nq}
 C {lab_pin.sym} 1620 -240 0 0 {name=l56 lab=vss}
 T {SR latch NAND} 1660 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M14
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1620 30 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l60 lab=vss}
 T {SR latch NAND} 1660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 -480 0 0 {name=M15
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -323,7 +323,7 @@ C {lab_pin.sym} 2420 -510 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 2420 -480 0 0 {name=l64 lab=vdda}
 T {SR latch NAND} 2460 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -480 0 0 {name=M16
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -342,7 +342,7 @@ C {lab_pin.sym} 2820 -510 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 2820 -480 0 0 {name=l68 lab=vdda}
 T {SR latch NAND} 2860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -240 0 0 {name=M17
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -361,7 +361,7 @@ C {lab_pin.sym} 2420 -210 0 0 {name=l71 lab=nqb}
 C {lab_pin.sym} 2420 -240 0 0 {name=l72 lab=vss}
 T {SR latch NAND} 2460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M18
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -380,7 +380,7 @@ C {lab_pin.sym} 2420 30 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l76 lab=vss}
 T {SR latch NAND} 2460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 -480 0 0 {name=M19
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -399,7 +399,7 @@ C {lab_pin.sym} 3220 -510 0 0 {name=l79 lab=vdda}
 C {lab_pin.sym} 3220 -480 0 0 {name=l80 lab=vdda}
 T {Decision detect, high once either side has fallen} 3260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -480 0 0 {name=M20
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -418,7 +418,7 @@ C {lab_pin.sym} 3620 -510 0 0 {name=l83 lab=vdda}
 C {lab_pin.sym} 3620 -480 0 0 {name=l84 lab=vdda}
 T {Decision detect} 3660 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -240 0 0 {name=M21
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -437,7 +437,7 @@ C {lab_pin.sym} 3220 -210 0 0 {name=l87 lab=nd}
 C {lab_pin.sym} 3220 -240 0 0 {name=l88 lab=vss}
 T {Decision detect} 3260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M22
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -456,7 +456,7 @@ C {lab_pin.sym} 3220 30 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l92 lab=vss}
 T {Decision detect} 3260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4000 -480 0 0 {name=M23
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -494,7 +494,7 @@ C {lab_pin.sym} 4020 -210 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 4020 -240 0 0 {name=l100 lab=vss}
 T {Buffer} 4060 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4400 -480 0 0 {name=M25
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -532,7 +532,7 @@ C {lab_pin.sym} 4420 -210 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 4420 -240 0 0 {name=l108 lab=vss}
 T {Buffer} 4460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4800 -480 0 0 {name=M27
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -570,7 +570,7 @@ C {lab_pin.sym} 4820 -210 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 4820 -240 0 0 {name=l116 lab=vss}
 T {Buffer} 4860 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5200 -480 0 0 {name=M29
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1

@@ -4,7 +4,7 @@ Amesar whole converter, eight DC inputs
 
 * Eight differential inputs from -1.1 V to +1.1 V in equal steps, each set in cycle 1 of its conversion
 .param vd1=-1.1 vd2=-0.785714 vd3=-0.471429 vd4=-0.157143 vd5=0.157143 vd6=0.471429 vd7=0.785714 vd8=1.1
-.param step=10u first=1.875u
+.param step=10u first=2.5u
 vinp vinp_source 0 pwl(0 {0.9+vd1/2}
 + {first+1*step} {0.9+vd1/2} {first+1*step+5n} {0.9+vd2/2}
 + {first+2*step} {0.9+vd2/2} {first+2*step+5n} {0.9+vd3/2}
@@ -29,7 +29,7 @@ vpd pd 0 0
 save vddd vdda#branch vref#branch valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + xamesar.top_p xamesar.top_n
 echo "adc_dc: eight conversions"
-tran 1n 81.3u 0 2n
+tran 1n 82u 0 2n
 let half = v(vddd)[0] / 2
 
 * Read each code 100 ns into its valid cycle

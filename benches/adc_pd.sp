@@ -7,7 +7,7 @@ vinp vinp_source 0 1.5
 vinn vinn_source 0 0.3
 
 * Power-down first seen in cycle 2 and held to the end
-vpd pd_source 0 pwl(0 0 1.8u 0 1.801u {vddd})
+vpd pd_source 0 pwl(0 0 2.4u 0 2.401u {vddd})
 rpd pd_source pd 50
 cw_pd pd 0 20f
 

@@ -9,36 +9,36 @@ Amesar first conversion after power-down, eight DC inputs
 * power-down ahead of its block
 .param vd1=-1.1 vd2=-0.785714 vd3=-0.471429 vd4=-0.157143 vd5=0.157143 vd6=0.471429 vd7=0.785714 vd8=1.1
 vinp vinp_source 0 pwl(0 {0.9+vd1/2}
-+ {edge(66.5)} {0.9+vd1/2} {edge(66.5)+5n} {0.9+vd2/2}
-+ {edge(108.5)} {0.9+vd2/2} {edge(108.5)+5n} {0.9+vd3/2}
-+ {edge(150.5)} {0.9+vd3/2} {edge(150.5)+5n} {0.9+vd4/2}
-+ {edge(192.5)} {0.9+vd4/2} {edge(192.5)+5n} {0.9+vd5/2}
-+ {edge(234.5)} {0.9+vd5/2} {edge(234.5)+5n} {0.9+vd6/2}
-+ {edge(276.5)} {0.9+vd6/2} {edge(276.5)+5n} {0.9+vd7/2}
-+ {edge(318.5)} {0.9+vd7/2} {edge(318.5)+5n} {0.9+vd8/2})
++ {edge(67.5)} {0.9+vd1/2} {edge(67.5)+5n} {0.9+vd2/2}
++ {edge(109.5)} {0.9+vd2/2} {edge(109.5)+5n} {0.9+vd3/2}
++ {edge(151.5)} {0.9+vd3/2} {edge(151.5)+5n} {0.9+vd4/2}
++ {edge(193.5)} {0.9+vd4/2} {edge(193.5)+5n} {0.9+vd5/2}
++ {edge(235.5)} {0.9+vd5/2} {edge(235.5)+5n} {0.9+vd6/2}
++ {edge(277.5)} {0.9+vd6/2} {edge(277.5)+5n} {0.9+vd7/2}
++ {edge(319.5)} {0.9+vd7/2} {edge(319.5)+5n} {0.9+vd8/2})
 vinn vinn_source 0 pwl(0 {0.9-vd1/2}
-+ {edge(66.5)} {0.9-vd1/2} {edge(66.5)+5n} {0.9-vd2/2}
-+ {edge(108.5)} {0.9-vd2/2} {edge(108.5)+5n} {0.9-vd3/2}
-+ {edge(150.5)} {0.9-vd3/2} {edge(150.5)+5n} {0.9-vd4/2}
-+ {edge(192.5)} {0.9-vd4/2} {edge(192.5)+5n} {0.9-vd5/2}
-+ {edge(234.5)} {0.9-vd5/2} {edge(234.5)+5n} {0.9-vd6/2}
-+ {edge(276.5)} {0.9-vd6/2} {edge(276.5)+5n} {0.9-vd7/2}
-+ {edge(318.5)} {0.9-vd7/2} {edge(318.5)+5n} {0.9-vd8/2})
++ {edge(67.5)} {0.9-vd1/2} {edge(67.5)+5n} {0.9-vd2/2}
++ {edge(109.5)} {0.9-vd2/2} {edge(109.5)+5n} {0.9-vd3/2}
++ {edge(151.5)} {0.9-vd3/2} {edge(151.5)+5n} {0.9-vd4/2}
++ {edge(193.5)} {0.9-vd4/2} {edge(193.5)+5n} {0.9-vd5/2}
++ {edge(235.5)} {0.9-vd5/2} {edge(235.5)+5n} {0.9-vd6/2}
++ {edge(277.5)} {0.9-vd6/2} {edge(277.5)+5n} {0.9-vd7/2}
++ {edge(319.5)} {0.9-vd7/2} {edge(319.5)+5n} {0.9-vd8/2})
 
 * Power-down for 5 us at a time. It is first seen in cycle 2 of the conversion after reset, then in
 * cycle 9 of the conversion after the first wake, and then after each input's second conversion.
 * Every release falls half a clock before the edge that starts the wake cycle, and cycle 0 follows.
 * Each input block is 42 clocks: wake conversion, continuous conversion, valid cycle, power-down.
 vpd pd_source 0 pwl(0 0
-+ {edge(2.5)} 0 {edge(2.5)+1n} {vddd} {edge(2.5+8)} {vddd} {edge(2.5+8)+1n} 0
-+ {edge(20.5)} 0 {edge(20.5)+1n} {vddd} {edge(20.5+8)} {vddd} {edge(20.5+8)+1n} 0
-+ {edge(62.5)} 0 {edge(62.5)+1n} {vddd} {edge(62.5+8)} {vddd} {edge(62.5+8)+1n} 0
-+ {edge(104.5)} 0 {edge(104.5)+1n} {vddd} {edge(104.5+8)} {vddd} {edge(104.5+8)+1n} 0
-+ {edge(146.5)} 0 {edge(146.5)+1n} {vddd} {edge(146.5+8)} {vddd} {edge(146.5+8)+1n} 0
-+ {edge(188.5)} 0 {edge(188.5)+1n} {vddd} {edge(188.5+8)} {vddd} {edge(188.5+8)+1n} 0
-+ {edge(230.5)} 0 {edge(230.5)+1n} {vddd} {edge(230.5+8)} {vddd} {edge(230.5+8)+1n} 0
-+ {edge(272.5)} 0 {edge(272.5)+1n} {vddd} {edge(272.5+8)} {vddd} {edge(272.5+8)+1n} 0
-+ {edge(314.5)} 0 {edge(314.5)+1n} {vddd} {edge(314.5+8)} {vddd} {edge(314.5+8)+1n} 0)
++ {edge(3.5)} 0 {edge(3.5)+1n} {vddd} {edge(3.5+8)} {vddd} {edge(3.5+8)+1n} 0
++ {edge(21.5)} 0 {edge(21.5)+1n} {vddd} {edge(21.5+8)} {vddd} {edge(21.5+8)+1n} 0
++ {edge(63.5)} 0 {edge(63.5)+1n} {vddd} {edge(63.5+8)} {vddd} {edge(63.5+8)+1n} 0
++ {edge(105.5)} 0 {edge(105.5)+1n} {vddd} {edge(105.5+8)} {vddd} {edge(105.5+8)+1n} 0
++ {edge(147.5)} 0 {edge(147.5)+1n} {vddd} {edge(147.5+8)} {vddd} {edge(147.5+8)+1n} 0
++ {edge(189.5)} 0 {edge(189.5)+1n} {vddd} {edge(189.5+8)} {vddd} {edge(189.5+8)+1n} 0
++ {edge(231.5)} 0 {edge(231.5)+1n} {vddd} {edge(231.5+8)} {vddd} {edge(231.5+8)+1n} 0
++ {edge(273.5)} 0 {edge(273.5)+1n} {vddd} {edge(273.5+8)} {vddd} {edge(273.5+8)+1n} 0
++ {edge(315.5)} 0 {edge(315.5)+1n} {vddd} {edge(315.5+8)} {vddd} {edge(315.5+8)+1n} 0)
 rpd pd_source pd 50
 cw_pd pd 0 20f
 
@@ -46,7 +46,7 @@ cw_pd pd 0 20f
 save vddd vdda valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + xamesar.top_p xamesar.top_n
 echo "adc_wake: two power-down entries, then eight wake and continuous conversions"
-tran 1n 223.2u 0 2n
+tran 1n 223.9u 0 2n
 let half = v(vddd)[0] / 2
 
 * Count the valid pulses, which must be the sixteen of the eight blocks

@@ -2,7 +2,7 @@ Comparator decision time, decision sign, energy and device stress
 
 .include ../analog/comparator.spice
 
-* Supplies and references
+* Supplies and references, the comparator on its own pair so that its charge is counted alone
 Vdda vdda 0 {vdd}
 Vcomp vdda_comp 0 {vdd}
 Vref vref_src 0 {vref}
@@ -28,10 +28,11 @@ Vinn inn_src 0 pwl(0 1.5
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
-* Sampler opens 550 ns into each case, comparator clock follows 50 ns later
-Vsample sample_src 0 pulse({vdd} 0 0.55u 1n 1n 0.45u 1.25u)
+* Sampler opens 550 ns into each case, comparator clock follows 150 ns later, once the
+* bootstrapped switch has opened at every corner
+Vsample sample_src 0 pulse({vdd} 0 0.55u 1n 1n 0.55u 1.25u)
 Rsample sample_src sample 50
-Vclk clk_src 0 pulse(0 {vdd} 0.6u 1n 1n 0.311u 1.25u)
+Vclk clk_src 0 pulse(0 {vdd} 0.7u 1n 1n 0.311u 1.25u)
 Rclk clk_src clk 50
 
 * Samplers with the DAC arrays as top-plate loads, every bottom plate at vref
@@ -47,9 +48,10 @@ xdut top_p top_n clk cref outp outn vdda_comp 0 comparator
 cw_outp outp 0 6f
 cw_outn outn 0 6f
 
+* Tighten the tolerances, since the default reltol allows about 1 mV of error on a 0.9 V input
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .save v(top_p) v(top_n) v(clk) v(outp) v(outn) v(vdda_comp) v(cref_src) i(vcomp) i(vcref)
-+ v(xdut.fia_outp) v(xdut.fia_outn) v(xdut.fia_clk) v(xdut.done)
++ v(xdut.fia_outp) v(xdut.fia_outn) v(xdut.fia_clk) v(xdut.latch_clk) v(xdut.done) v(xdut.xfia.clkd)
 + v(xdut.xfia.top) v(xdut.xfia.bot) v(xdut.xfia.sp) v(xdut.xfia.sn) v(xdut.xfia.clkb)
 
 .control
@@ -65,11 +67,12 @@ let top = v(xdut.xfia.top)
 let bot = v(xdut.xfia.bot)
 let reservoir = top - bot
 let fia_cm = (v(xdut.fia_outp) + v(xdut.fia_outn)) / 2
+let fia_diff = v(xdut.fia_outp) - v(xdut.fia_outn)
 let pair_vgs = max(abs(v(top_p) - v(xdut.xfia.sn)), abs(v(top_n) - v(xdut.xfia.sn)))
 let pair_vgs = max(pair_vgs, max(abs(v(xdut.xfia.sp) - v(top_p)), abs(v(xdut.xfia.sp) - v(top_n))))
 let pair_vds = max(abs(v(xdut.fia_outp) - v(xdut.xfia.sn)), abs(v(xdut.fia_outn) - v(xdut.xfia.sn)))
 let pair_vds = max(pair_vds, max(abs(v(xdut.xfia.sp) - v(xdut.fia_outp)), abs(v(xdut.xfia.sp) - v(xdut.fia_outn))))
-let tail_vgs = max(abs(v(xdut.fia_clk) - bot), abs(top - v(xdut.xfia.clkb)))
+let tail_vgs = max(abs(v(xdut.xfia.clkd) - bot), abs(top - v(xdut.xfia.clkb)))
 let tail_vds = max(abs(v(xdut.xfia.sn) - bot), abs(top - v(xdut.xfia.sp)))
 
 * Cases alternate in sign, and the first one at 0 us sets the latch low
@@ -78,14 +81,19 @@ let slowest = 0
 let fastest = 1e9
 let wrong = 0
 let energy_sum = 0
+let idle_worst = 0
 let k = 1
 foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75 pos_0p9 neg_0p9 pos_fs neg_fs
   let start = k * 1.25e-6
-  let rise_from = start + 0.59e-6
-  let rise_to = start + 0.62e-6
+  let rise_from = start + 0.69e-6
+  let rise_to = start + 0.72e-6
   let stop = start + 1.25e-6
   let t_clk = -1
   meas tran t_clk when v(clk)=$&half rise=1 from=$&rise_from to=$&rise_to
+  if t_clk < 0
+    echo "comparator: no clock edge found in case $case, the nominal edge is used"
+    let t_clk = start + 0.7005e-6
+  end
   let window_end = t_clk + window
   let t_out = -1
   if sign > 0
@@ -105,11 +113,19 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
     let wrong = wrong + 1
     echo "comparator: wrong sign in case $case"
   end
-  let probe = t_clk + 0.3e-9
-  if t_out > 0
-    let probe = t_out
+  let probe = -1
+  meas tran probe when v(xdut.latch_clk)=$&half rise=1 from=$&t_clk to=$&window_end
+  if probe < 0
+    let probe = t_clk
+  end
+  let quench = -1
+  meas tran quench when v(xdut.done)=$&half rise=1 from=$&t_clk to=$&window_end
+  if quench < 0
+    let quench = late
   end
   meas tran cm_at find fia_cm at=$&probe
+  meas tran diff_at find fia_diff at=$&probe
+  let fia_gain = abs(diff_at) / 1e-3
   meas tran top_at find top at=$&probe
   meas tran bot_at find bot at=$&probe
   meas tran top_max max top from=$&t_clk to=$&window_end
@@ -118,7 +134,13 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
   meas tran vds_max max pair_vds from=$&t_clk to=$&window_end
   meas tran tail_vgs_max max tail_vgs from=$&t_clk to=$&window_end
   meas tran tail_vds_max max tail_vds from=$&t_clk to=$&window_end
-  meas tran reservoir_end find reservoir at=$&late
+  meas tran reservoir_quench find reservoir at=$&quench
+  let idle_from = stop - 60e-9
+  let idle_to = stop - 10e-9
+  meas tran idle_vdda avg i(vcomp) from=$&idle_from to=$&idle_to
+  meas tran idle_vref avg i(vcref) from=$&idle_from to=$&idle_to
+  let idle_na = (abs(idle_vdda) + abs(idle_vref)) * 1e9
+  let idle_worst = max(idle_worst, idle_na)
   meas tran charge_energy integ power from=$&start to=$&stop
   let energy = charge_energy * 1e15
   echo "fia_cm_$case = $&cm_at"
@@ -130,9 +152,10 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
   echo "pair_vds_max_$case = $&vds_max"
   echo "tail_vgs_max_$case = $&tail_vgs_max"
   echo "tail_vds_max_$case = $&tail_vds_max"
-  echo "reservoir_end_$case = $&reservoir_end"
+  echo "reservoir_at_quench_$case = $&reservoir_quench"
   echo "energy_fj_$case = $&energy"
   if k < 11
+    echo "fia_gain_$case = $&fia_gain"
     echo "decision_ns = $&delay"
     let slowest = max(slowest, delay)
     let fastest = min(fastest, delay)
@@ -151,6 +174,7 @@ let wrong_decisions = wrong
 echo "decision_ratio = $&decision_ratio"
 echo "energy_fj = $&energy_fj"
 echo "wrong_decisions = $&wrong_decisions"
+echo "reset_current_na = $&idle_worst"
 .endc
 
 .end

@@ -13,7 +13,7 @@ Vdda vdda 0 {vdd}
 Vref vref 0 {vref}
 Vcm cm 0 0.6
 
-* Transient comparator, 1 mV at CM 0.6 V through the top-plate load
+* Transient comparator, 1 mV at CM 0.6 V, with 4.75 pF standing in for each top plate
 Vinp inp_src 0 0.6005
 Vinn inn_src 0 0.5995
 Rinp inp_src inp 1k
@@ -30,8 +30,8 @@ cw_outn outn 0 6f
 Vreservoir top bot {vdd - 0.1}
 Rfloat bot 0 1T
 Vfia_in fia_inp cm dc 0 ac 1
-xfia_tail_p fia_sp 0 top vdda sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfia_tail_n fia_sn vdda bot 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfia_tail_p fia_sp 0 top vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfia_tail_n fia_sn vdda bot 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfia_pp fia_outn fia_inp fia_sp vdda sky130_fd_pr__pfet_01v8_hvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfia_pn fia_outp cm fia_sp vdda sky130_fd_pr__pfet_01v8_hvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfia_np fia_outn fia_inp fia_sn 0 sky130_fd_pr__nfet_01v8_lvt W=3.5 L=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -42,15 +42,16 @@ Hfia fia_diff 0 poly(2) Vfia_outp Vfia_outn 0 1 -1
 
 * Latch pair frozen with its drains at half supply, sizes as in latch.sch
 Vlatch_in latch_inp vref dc 0 ac 1
-xlatch_tail latch_tail vdda 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_p latch_xn latch_inp latch_tail 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_n latch_xp vref latch_tail 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_tail latch_tail vdda 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_p latch_xn latch_inp latch_tail 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_n latch_xp vref latch_tail 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vlatch_xn latch_xn latch_mid 0
 Vlatch_xp latch_xp latch_mid 0
 Elatch_mid latch_mid 0 vdda 0 0.5
 Hlatch latch_diff 0 poly(2) Vlatch_xn Vlatch_xp 0 1 -1
 
-.options klu=0
+* Use the sparse solver, since KLU breaks .noise
+.options sparse
 
 .control
 set num_threads=1

@@ -4,6 +4,10 @@
 
 .param period=625n
 
+* Tighten the relative tolerance. XSPICE drops trtol to 1, and with the default reltol the
+* comparator's few-nanosecond decisions came out wrong by up to 20 mV at CM 0.3 V.
+.options reltol=1e-4
+
 * Supplies and the reference through its source resistance
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -18,8 +18,8 @@ Vref vrefsrc 0 {vref}
 Vsample sample_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 1.2u 0 1.201u {vdd} 4.2u {vdd} 4.201u 0)
 Rsample sample_src sample 50
 
-* Switch every bit 50 ns after opening for the worst hold
-Vswitch switch_src 0 pulse(0 {vddd} 4.25u 1n 1n 20u 40u)
+* Switch every bit 100 ns after sample falls, once the switch has opened at every corner
+Vswitch switch_src 0 pulse(0 {vddd} 4.3u 1n 1n 20u 40u)
 Rswitch switch_src switch 50
 
 * Hold circuits with every bit at vref
@@ -63,6 +63,9 @@ xron_1p2 ron_a_1p2 ron_b_1p2 sample vdda 0 sampler
 Vron_a_1p5 ron_a_1p5 0 1.505
 Vron_b_1p5 ron_b_1p5 0 1.495
 xron_1p5 ron_a_1p5 ron_b_1p5 sample vdda 0 sampler
+
+* Tighten the tolerances, because the default reltol moves sub-mV hold steps by up to 2.5 mV
+.option reltol=1e-5 vntol=1e-7
 
 .control
 set num_threads=1

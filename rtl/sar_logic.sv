@@ -17,6 +17,7 @@ module sar_logic (
 
     logic       pd_seen;
     logic       parked;
+    logic       track;
     logic       logic_clk;
     logic       clk_n;
     logic       comp_enable;
@@ -50,12 +51,16 @@ module sar_logic (
 
     assign next_cycle = cycle + 4'd1;
 
+    // Open the sampler for the wake cycle, so the bootstrap capacitor is charged again before
+    // cycle 0 however long power-down lasted. Reset waits in the same state.
+    assign sample = track && !(parked && !pd_seen);
+
     // Conversion sequence
     always_ff @(posedge logic_clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle       <= 4'd0;
-            parked      <= 1'b0;
-            sample      <= 1'b1;
+            parked      <= 1'b1;
+            track       <= 1'b1;
             comp_enable <= 1'b0;
             dac_p       <= 9'd0;
             dac_n       <= 9'd0;
@@ -66,7 +71,7 @@ module sar_logic (
             // Park as at the end of a conversion and drop any partial result
             cycle       <= 4'd0;
             parked      <= 1'b1;
-            sample      <= 1'b1;
+            track       <= 1'b1;
             comp_enable <= 1'b0;
             dac_p       <= 9'd0;
             dac_n       <= 9'd0;
@@ -77,7 +82,7 @@ module sar_logic (
             parked <= 1'b0;
         end else begin
             cycle       <= next_cycle;
-            sample      <= next_cycle <= 4'd4;
+            track       <= next_cycle <= 4'd4;
             comp_enable <= next_cycle >= 4'd5 && next_cycle <= 4'd14;
             valid       <= next_cycle == 4'd0;
 

@@ -11,7 +11,10 @@ mkdir -p "$build"
 total_passed=0
 total_failed=0
 
-for bench in tb_sar_logic tb_sar_reset; do
+benches=("$@")
+[ "${#benches[@]}" -gt 0 ] || benches=(tb_sar_logic tb_sar_reset)
+
+for bench in "${benches[@]}"; do
     echo "== $bench"
 
     # Compile the bench with the cell models as libraries

@@ -134,8 +134,8 @@ module tb_sar_logic;
     endtask
 
     // Check one parked cycle the same way
-    task automatic check_parked(input string where);
-        expect_true(sample === 1'b1 && dac_p === 9'd0 && dac_n === 9'd0 && valid === 1'b0,
+    task automatic check_parked(input string where, input bit tracking = 1'b1);
+        expect_true(sample === tracking && dac_p === 9'd0 && dac_n === 9'd0 && valid === 1'b0,
                     $sformatf("not parked %s", where));
         #(PERIOD / 2.0);
         expect_true(comp_clk === 1'b0, $sformatf("comp_clk high %s", where));
@@ -200,7 +200,7 @@ module tb_sar_logic;
         edges_parked = logic_clock_edges;
         pd = 1'b0;
         next_cycle();
-        check_parked("in the wake cycle");
+        check_parked("in the wake cycle", 1'b0);
         expect_true(logic_clock_edges == edges_parked, "logic clock ticked on the edge that saw pd low");
         next_cycle();
         check_cycle(0, 1'b1);
@@ -216,8 +216,10 @@ module tb_sar_logic;
         rst_n = 1'b0;
         #(PERIOD * 1.65);
         rst_n = 1'b1;
-        check_parked("in cycle 0 after reset");
-        finish_test("reset leaves cycle 0 with sample high");
+        check_parked("in the wake cycle after reset", 1'b0);
+        next_cycle();
+        check_cycle(0, 1'b1);
+        finish_test("reset leaves a wake cycle with the sampler open, then cycle 0");
 
         // Code list with the first conversion after reset
         $display("converting %0d codes", codes.size());
@@ -261,7 +263,7 @@ module tb_sar_logic;
             pulses_before = valid_pulses;
             pd = 1'b0;
             next_cycle();
-            check_parked("in the wake cycle");
+            check_parked("in the wake cycle", 1'b0);
             pd = 1'b1;
             next_cycle();
             check_cycle(0, 1'b1);
@@ -281,7 +283,7 @@ module tb_sar_logic;
             check_cycle(1, 1'b1);
             pd = 1'b0;
             next_cycle();
-            check_parked("after a one-cycle pd pulse");
+            check_parked("in the wake cycle after a one-cycle pd pulse", 1'b0);
             next_cycle();
             check_cycle(0, 1'b1);
             convert(code_input(900), 900);

@@ -71,7 +71,7 @@ module tb_sar_reset;
     endtask
 
     task automatic expect_reset_values(input string where);
-        expect_true(sample === 1'b1 && dac_p === 9'd0 && dac_n === 9'd0 && data === 10'd0 && valid === 1'b0,
+        expect_true(sample === 1'b0 && dac_p === 9'd0 && dac_n === 9'd0 && data === 10'd0 && valid === 1'b0,
                     $sformatf("reset values wrong %s", where));
     endtask
 
