@@ -4,9 +4,10 @@
 import sys
 from pathlib import Path
 
-# Driver widths of the upper bits, in um; the rest are minimum
-DRIVER_WIDTH = {8: 4, 7: 2, 6: 1}
-MINIMUM_WIDTH = 0.42
+# Driver sizes of the upper bits, W and L in um; the rest are minimum
+PULL_UP = {8: (4, 0.15), 7: (2, 0.15), 6: (1, 0.15)}
+PULL_DOWN = {8: (1, 0.5), 7: (0.5, 0.5), 6: (0.42, 0.5)}
+MINIMUM = (0.42, 0.15)
 PITCH = 160
 
 HEADER = '''v {xschem version=3.4.5 file_version=1.2
@@ -22,18 +23,20 @@ T {2 x 2 um cap_mim_m3_1 units of about 9.2 fF, 512 in all.
 Each unit is its own instance so it draws its own mismatch} -40 -140 0 0 0.2 0.2 {}
 T {Dummy unit completes the 512 and stays at vref} 1480 -140 0 0 0.2 0.2 {}
 T {PMOS scaled with the weight for bits 8 to 6, minimum below. On in power-down, so leakage does not apply} -40 360 0 0 0.2 0.2 {}
-T {NMOS scaled with the weight for bits 8 to 6 to hold the MSB step under 30 ns,
-minimum below. At L = 0.15 they leak about 0.3 nA a side when parked at ff 85 C} -40 390 0 0 0.2 0.2 {}
+T {NMOS of bits 8 to 6 long and narrow, so a bit falls slower than the other bottom plates
+are held at vref. A fast fall dragged them along and undershot the top plate to -0.28 V at tt.
+The MSB still settles to 0.25 LSB within 250 ns. Minimum size below} -40 390 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -240 0 0 {name=p1 lab=top}
 C {ipin.sym} -200 -200 0 0 {name=p2 lab=sw[8:0]}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=vref}
 C {iopin.sym} -200 -120 0 0 {name=p4 lab=vss}'''
 
 
-def transistor(model, x, y, name, width):
+def transistor(model, x, y, name, size):
+    width, length = size
     return f'''C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}
 W={width}
-L=0.15
+L={length}
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,16 +64,15 @@ def schematic():
     # Place each bit's units and driver
     for column, bit in enumerate(range(8, -1, -1)):
         x, units = column * PITCH, 2 ** bit
-        width = DRIVER_WIDTH.get(bit, MINIMUM_WIDTH)
         lines.append(capacitor(x, f"C{bit}[{units - 1}:0]" if units > 1 else f"C{bit}"))
         label(x, -30, "top")
         label(x, 30, f"bottom{bit}")
-        lines.append(transistor("pfet_01v8", x, 200, f"MP{bit}", width))
+        lines.append(transistor("pfet_01v8", x, 200, f"MP{bit}", PULL_UP.get(bit, MINIMUM)))
         label(x + 20, 170, "vref")
         label(x - 20, 200, f"sw[{bit}]")
         label(x + 20, 230, f"bottom{bit}")
         label(x + 20, 200, "vref")
-        lines.append(transistor("nfet_01v8", x, 300, f"MN{bit}", width))
+        lines.append(transistor("nfet_01v8", x, 300, f"MN{bit}", PULL_DOWN.get(bit, MINIMUM)))
         label(x + 20, 270, f"bottom{bit}")
         label(x - 20, 300, f"sw[{bit}]")
         label(x + 20, 330, "vss")
