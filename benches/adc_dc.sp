@@ -30,7 +30,6 @@ save vddd vdda#branch vref#branch valid data9 data8 data7 data6 data5 data4 data
 + xamesar.top_p xamesar.top_n
 echo "adc_dc: eight conversions"
 tran 1n 82u 0 2n
-rusage totaltime
 let half = v(vddd)[0] / 2
 
 * Read each code 100 ns into its valid cycle

@@ -47,7 +47,6 @@ save vddd vdda valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + xamesar.top_p xamesar.top_n
 echo "adc_wake: two power-down entries, then eight wake and continuous conversions"
 tran 1n 223.9u 0 2n
-rusage totaltime
 let half = v(vddd)[0] / 2
 
 * Count the valid pulses, which must be the sixteen of the eight blocks

@@ -28,8 +28,9 @@ Findings of the first review
      - An unsized balance point puts the reservoir's bottom plate near −0.37 V at ff_hot and CM 0.3 V,
        forward biasing four source junctions. At the full-scale first decision a PMOS sees 2.47 V.
      - erodes margin
-     - Pair wells tied to the plates (PMOS body on the top plate, NMOS in an isolated p-well on the bottom
-       plate), so no plate junction is forward biased. Device voltages are printed.
+     - Balance point placed by sizing the pair (LVT NMOS 3.5/0.5, HVT PMOS 3/0.5). The bottom plate stays
+       above −0.26 V. At the full-scale first decision the top plate still reaches vdda + 0.33 to 0.41 V
+       and a tail switch sees vdda + 0.31 V, so the finding stays open in ``signoff/pending``.
      - ``comparator`` bench: plate extremes, bulk currents and largest VGS and VDS at ±1 mV (CM 0.3, 0.9 V)
        and ±1.2 V (CM 0.9 V), every corner.
    * - R3
@@ -45,8 +46,8 @@ Findings of the first review
    * - R5
      - An LVT PMOS of L 0.35 µm leaks 6.3 nA/µm in hold with a 1.45 V pin at ff, 85 C, 1.62 V.
      - blocks DC linearity at a crossing
-     - LVT PMOS of about 1 µm length. The droop with a 1.5 V pin is still over budget (see the second
-       review, case 1).
+     - Bootstrapped NMOS beside a small LVT PMOS (see the second review, case 1). The droop with a 1.5 V
+       pin is under 0.01 mV.
      - ``sampler`` bench: droop at 1.45 and 1.5 V pins and hold step against pin voltage, every corner, and
        project row ``sampler_droop`` at ff, 85 C, 1.62 V.
    * - R6
@@ -58,8 +59,11 @@ Findings of the first review
    * - R7
      - Parking the bottom plates at VSS with the sampler closed kicks a top plate 1.18 V past the input.
      - erodes margin
-     - Bottom plates park at VREF. Power-down in mid-conversion returns them to VREF.
-     - ``adc_wake`` enters power-down in cycles 2 and 9 and prints the top plates' extremes.
+     - Bottom plates park at VREF. Power-down in mid-conversion returns them to VREF. The upper bits'
+       pull-downs are slow enough that the other bottom plates hold at VREF while a bit falls, since a
+       fast fall undershot a top plate to −0.34 V at ss_cold.
+     - ``adc_wake`` enters power-down in cycles 2 and 9 and prints the top plates' extremes. Project row
+       ``wake_top_plates`` holds them within VSS − 0.3 V and VDDA + 0.3 V at every corner.
    * - R8
      - A wake bench with 50 µs of power-down per input simulates 565 µs, beyond the deck time cap.
      - erodes margin (CI time)
@@ -76,3 +80,47 @@ Findings of the first review
      - erodes margin (DC linearity at tt)
      - Converter budget 0.4 LSB at tt. The post script prints the floor beside the figure.
      - Known-answer unit tests (0.405 and 0.583 LSB) and ``floor_lsb`` printed by ``adc_dc``.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan and the specification worked four cases by hand. Each was checked against the
+design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The 40/1 LVT PMOS leaks 8 nA with a 1.5 V pin at fast, 85 C, 1.62 V, a droop of 10 mV (4.4 LSB)
+       over 6 µs, and no row sees it.
+     - blocks DC linearity at a crossing
+     - The sampler's NMOS gate is bootstrapped and the PMOS is a small 4/1 LVT device. The bootstrap
+       capacitor is recharged in the wake cycle.
+     - Project row ``sampler_droop`` (1.5 V pin, ff_hot at 1.62 V, at most 1.17 mV).
+   * - 2
+     - A first conversion that is stuck, shifted or scaled still fits a line of its own, so the wake row
+       passes with a dead comparator.
+     - blocks wake linearity as written
+     - ``adc_wake`` converts each input once on wake and once in continuous running. The figure is the
+       larger of the wake codes' own line error and their distance from the continuous line. The line
+       script fails when the fitted slope is more than 10 % from 1024 codes per 2.4 V, and when the valid
+       pulses do not pair with the inputs.
+     - Unit tests with a stuck, a reversed, a half-gain and a 20 LSB shifted set of codes.
+   * - 3
+     - ``pd`` seen on the edge that ends cycle 15 either drops the result or leaves ``valid`` high through
+       power-down.
+     - blocks the interface
+     - That conversion still loads ``data`` and gives ``valid`` for one cycle, and the clock stops after
+       ``valid`` has fallen. An earlier ``pd`` discards the conversion.
+     - Logic testbench: ``pd`` raised in every cycle 0 to 15, then wake and a checked conversion.
+   * - 4
+     - Leakage from VDDA into VREF cancels out of a summed supply current.
+     - hides a failing row
+     - The post script averages each supply's current apart and counts only current drawn from it.
+     - Unit test with 210 nA drawn from VDDA and 150 nA returned into VREF, which must read 210 nA.

@@ -1,0 +1,127 @@
+# Amesar
+
+Amesar is a 10-bit, 100 kS/s differential SAR ADC hard macro on SKY130 for duty-cycled neural and
+biopotential recording chips. It samples a ±1.2 V differential input at 0.9 V common mode on the top plates
+of two binary MIM capacitor arrays, switches them monotonically, and resolves each bit with a dynamic
+floating inverter amplifier (FIA) pre-amplifier driving a StrongARM latch. It runs from 1.62 to 1.98 V and
+0 to 85 C, with a 1.6 MHz clock and a 1.2 V reference supplied through 100 Ω. Power-down gates the clock and
+parks the capacitor arrays.
+
+```
+ vinp ─[sampler]─┬─ top_p ────────────────┐     ┌──────────────────┐
+                 │  [dac, 512 units] ◄── dac_p[8:0]  fia ──► latch ─┼─ comp_p ──┐
+ vinn ─[sampler]─┼─ top_n ────────────────┘     │ (C_RES)    (SR)  │           │
+                 │  [dac, 512 units] ◄── dac_n[8:0]                 │           │
+                 │                    ▲         └────────▲─────────┘           ▼
+        sample ──┘                    └────── sar_logic ─┴ comp_clk ◄─ clk rst_n pd
+                                                  │
+                                                  └──► data[9:0]  valid
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/amesar.toml` on this revision, on the schematic (no block
+is drawn yet), without mismatch. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and
+ff_hot (1.98 V, 85 C, passives low).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | 4.09 ns | 7.02 ns | 2.96 ns |
+| Decision time ratio over CM | ≤ 3 | 1.04 | 1.05 | 1.04 |
+| DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | 0.40 LSB | 0.31 LSB | 0.39 LSB |
+| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | 0.40 LSB | 0.31 LSB | 0.39 LSB |
+| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | 0.14 nA | 0.11 nA | 1.14 nA |
+| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | 0.79 µW | | |
+| Offset, untrimmed (no mismatch) | reported | 0 LSB | 0 LSB | 0 LSB |
+| Gain error, untrimmed | reported | +1.28 % | +1.07 % | +1.69 % |
+| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | 251 µV | 484 µV | 217 µV |
+| Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | 354 fJ | | |
+| SNDR near Nyquist, model | ≥ 56 dB | not built | | |
+| Model against transistors | ≤ 1 LSB | not built | | |
+
+The DC line error at tt equals the quantization floor of the eight inputs (0.405 LSB, printed by the bench as
+`floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. Rows that are not
+met or not built yet, with their reasons, are listed in `signoff/pending`.
+
+## Requirements
+
+The project is built and judged on a machine with the SKY130A PDK under `$PDK_ROOT` and these tools on the
+path: xschem, ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng`), Icarus
+Verilog 13, Python 3 and GNU make.
+
+The sign-off command, `signoff`, is a tool that the project needs. It runs the benches at every corner, holds
+each figure to the specification and plants the listed faults. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN` at best.
+
+## Running
+
+Netlist the schematics and compile the logic, then run every test and sign-off:
+
+```
+make all
+make test
+```
+
+`make test` runs the unit tests of the post scripts, the logic testbenches in Icarus, and `signoff run` on every
+configuration in `signoff/`. CI runs `bash .ci/run`, which checks the tools and calls `make test`.
+
+| Target | What it does |
+|---|---|
+| `make netlist` | netlists `analog/*.sch` into `build/netlist/` |
+| `make rtl` | compiles `rtl/sar_logic.sv` with its clock-gating cells into `build/rtl/sar_logic.vvp` |
+| `make comp` | the comparator alone at tt, +1 mV at CM 0.9 V |
+| `make adc` | the whole converter on eight DC inputs at tt |
+| `make sampler` | the sampler bench at tt |
+| `make unit`, `make logic-test` | the post-script and logic tests |
+
+To run one bench at one corner while designing, use `signoff sim signoff/amesar.toml BENCH --corner tt`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | analog in | differential input, each pin 0.3 to 1.5 V |
+| vref | analog in | 1.2 V reference for the DAC drivers and the FIA output reset |
+| vdda, vddd, vss | supply | analog supply, logic supply, common ground |
+| clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
+| rst_n | in | asynchronous reset, active low |
+| pd | in | power-down, active high, sampled on rising edges of clk |
+| data[9:0] | out | straight binary, 1023 at +1.2 V |
+| valid | out | high for one clock after each conversion |
+
+## Operation
+
+A conversion takes 16 clocks. The sampler tracks in cycles 0 to 4 and opens on the rising edge that starts
+cycle 5. From then on, `comp_clk` is high while `clk` is low, so the comparator decides half a clock after the
+sampler opened or the DAC last switched. Each rising edge from cycle 6 to 15 registers the decision of the cycle
+before, MSB first, and for bits 9 to 1 switches the capacitor of the higher side from vref to vss. On the next
+cycle 0, `data` loads and `valid` is high for one clock.
+
+While `pd` is high, `comp_clk` stays low, the sampler tracks, every bottom plate is parked at vref and the logic
+clock is gated. A power-down seen before the last edge of a conversion discards it. A power-down first seen on
+the edge that ends cycle 15 still delivers that result. The cycle in which `pd` is first seen low is the wake
+cycle. The sampler is open during it, so that its bootstrap capacitor is charged again however long power-down
+lasted, and cycle 0 follows. Reset waits in the same wake state.
+
+## Design
+
+| Block | File | Design |
+|---|---|---|
+| Sampler | `analog/sampler.sch` | bootstrapped 4/0.15 NMOS beside a 4/1 LVT PMOS, opening about 17 to 58 ns after `sample` falls |
+| DAC | `analog/dac.sch` | 512 units of 2 × 2 µm cap_mim_m3_1, weights 256 to 1 and a dummy at vref, inverter drivers on vref. Generated by `analog/dac_sch.py` |
+| FIA | `analog/fia.sch` | inverter pair (LVT NMOS 3.5/0.5, HVT PMOS 3/0.5) on a floating 150 fF reservoir, outputs reset to vref |
+| Latch | `analog/latch.sch` | StrongARM with an NMOS input pair, buffered outputs, NAND SR latch and a `done` flag |
+| Comparator | `analog/comparator.spice` | FIA, latch, delayed latch clock, and the quench that opens the FIA tail once the latch has decided |
+| Converter | `analog/amesar.spice` | two samplers, two DACs, the comparator and the estimated wire loads |
+| SAR logic | `rtl/sar_logic.sv` | synchronous logic for sky130_fd_sc_hd, `comp_clk` and the gated logic clock from `dlclkp` cells |
+
+The converter benches run the SAR logic inside ngspice through `d_cosim` and Icarus. The design review of the
+plan is kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in
+`doc/design_notes.rst`.
+
+## Run times
+
+A whole `signoff run signoff/amesar.toml` took 202 s of wall time and 888 s of CPU time on 8 cores, including
+the planted comparator fault. Run alone at ss_cold in one ngspice thread, the `adc_dc` deck
+took 58 s of CPU time (55.6 s user, 2.2 s system) and the `adc_wake` deck 134 s (128.3 s user, 5.4 s system),
+both under the 5 CPU-minute budget for a long deck.
