@@ -77,6 +77,14 @@ Wrong decisions under co-simulation
    ``.options reltol=1e-4`` in the converter rig did: no wrong decision over two conversions, and
    ``adc_dc`` then read 0.40, 0.31 and 0.39 LSB at tt, ss_cold and ff_hot.
 
+Top-plate undershoot when a bit switches
+   ``adc_wake`` showed a top plate at −0.28 V at tt and −0.34 V at ss_cold for a few nanoseconds, in
+   cycle 7 of a conversion, beyond the VSS − 0.3 V that the project row ``wake_top_plates`` allows. The
+   upper bits' pull-downs (4, 2 and 1 µm at L 0.15) dropped a bottom plate faster than the small pull-ups
+   of the other bits could hold their bottom plates at vref, so those followed the top plate down. The
+   pull-downs of bits 8 to 6 are now 1, 0.5 and 0.42 µm at L 0.5. The top plates then stay above 0.19 V
+   at ss_cold, and ``dac_settle`` still reads under 0.001 LSB at 250 ns.
+
 Reset missed by the co-simulation
    d_cosim starts every Verilog input at 0 without an event, so a reset held low from t = 0 acted only at
    the first clock edge. The benches start rst_n high and pull it low at 10 ns.
