@@ -34,6 +34,13 @@ Uncharged bootstrap capacitor after reset and long power-down
    vdda − |Vtp| and R_on reaches 593 kΩ near a 0.66 V pin at ss_cold. The logic now opens the sampler for
    the wake cycle, and reset waits in that state, so the capacitor is charged before every cycle 0.
 
+Bootstrap sequencing
+   The first bootstrapped version pulled the pass gate of the boost PMOS up as soon as ``sample`` fell,
+   while the main switch was still closed, and pushed about 36 µA into the pin (a +36 mV step). Moving
+   that pull-up to the late edge put it on the wrong polarity, which turned it on while tracking and gave
+   2.8 LSB of hold INL. It now runs from the inverted late edge. The sampler bench also needed
+   ``reltol=1e-5``, because the default tolerance moved sub-millivolt hold steps by up to 2.5 mV.
+
 Top-plate parasitic and gain
    With the 140 µm NMOS, the sampler's junctions and the comparator's input added about 7 % to the
    top-plate capacitance. The DAC steps shrank by that much and the gain error reached +7.6 % at tt, which
@@ -98,5 +105,7 @@ Bench and script faults
   failed with a clear error. It now accepts them, and its test log has the real format.
 - A ``>`` in a ``let`` line of the control language is an output redirection, and XSPICE refuses a bridge
   delay of 0. The decks use ``gt`` and 1 ps.
+- Icarus returned 5 for ``$countones`` of an all-zero expression in the logic testbench. The testbench
+  counts bits with a function of its own.
 - The comparator bench first raised the comparator clock 50 ns after the sampler opened, which is before
   the bootstrapped switch opens at ss_cold (58 ns). The clock now follows 150 ns after.

@@ -121,7 +121,8 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole `signoff run signoff/amesar.toml` took 202 s of wall time and 888 s of CPU time on 8 cores, including
-the planted comparator fault. Run alone at ss_cold in one ngspice thread, the `adc_dc` deck
+A whole CI run, `bash .ci/run` on a fresh clone with an empty HOME, took 206 s of wall time on 8 cores. Its
+`signoff run signoff/amesar.toml`, with the planted comparator fault, took 202 s of wall time and 888 s of CPU
+time when run alone. Run alone at ss_cold in one ngspice thread, the `adc_dc` deck
 took 58 s of CPU time (55.6 s user, 2.2 s system) and the `adc_wake` deck 134 s (128.3 s user, 5.4 s system),
 both under the 5 CPU-minute budget for a long deck.
