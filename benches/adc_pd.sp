@@ -2,7 +2,7 @@ Amesar supply current in power-down
 
 .include converter_rig.spice
 
-* Full-scale input, so each sampler holds one pin near each rail of the range
+* Full-scale input, so the two tracking samplers sit at both ends of the pin range
 vinp vinp_source 0 1.5
 vinn vinn_source 0 0.3
 
