@@ -121,7 +121,8 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone with an empty HOME, took 206 s of wall time on 8 cores. Its
+A whole CI run, `bash .ci/run` on a fresh clone with an empty HOME, took 274 s of wall time and 1170 s of CPU
+time (user and system) on 8 cores at commit 3b1e488, against the 30-minute budget. Its
 `signoff run signoff/amesar.toml`, with the planted comparator fault, took 202 s of wall time and 888 s of CPU
 time when run alone. Run alone at ss_cold in one ngspice thread, the `adc_dc` deck
 took 58 s of CPU time (55.6 s user, 2.2 s system) and the `adc_wake` deck 134 s (128.3 s user, 5.4 s system),
