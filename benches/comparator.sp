@@ -1,16 +1,8 @@
 Comparator decision time, decision sign, energy and device stress
 
-.include ../analog/comparator.spice
+.include comparator_rig.spice
 
-* Supplies and references, the comparator on its own pair so that its charge is counted alone
-Vdda vdda 0 {vdd}
-Vcomp vdda_comp 0 {vdd}
-Vref vref_src 0 {vref}
-Rref vref_src vref 100
-Vcref cref_src 0 {vref}
-Rcref cref_src cref 100
-
-* Inputs, one case every 1.25 us, through 1 kOhm per side
+* Inputs, one case every 1.25 us
 Vinp inp_src 0 pwl(0 0.3
 + 1.30u 0.3  1.31u 0.3005  2.55u 0.3005  2.56u 0.2995
 + 3.80u 0.2995  3.81u 0.4505  5.05u 0.4505  5.06u 0.4495
@@ -25,31 +17,12 @@ Vinn inn_src 0 pwl(0 1.5
 + 8.80u 0.6005  8.81u 0.7495  10.05u 0.7495  10.06u 0.7505
 + 11.30u 0.7505  11.31u 0.8995  12.55u 0.8995  12.56u 0.9005
 + 13.80u 0.9005  13.81u 0.3  15.05u 0.3  15.06u 1.5)
-Rinp inp_src inp 1k
-Rinn inn_src inn 1k
 
 * Sampler opens 550 ns into each case, comparator clock follows 150 ns later, once the
 * bootstrapped switch has opened at every corner
 Vsample sample_src 0 pulse({vdd} 0 0.55u 1n 1n 0.55u 1.25u)
-Rsample sample_src sample 50
 Vclk clk_src 0 pulse(0 {vdd} 0.7u 1n 1n 0.311u 1.25u)
-Rclk clk_src clk 50
 
-* Samplers with the DAC arrays as top-plate loads, every bottom plate at vref
-xsample_p inp top_p sample vdda 0 sampler
-xsample_n inn top_n sample vdda 0 sampler
-xdac_p top_p 0 0 0 0 0 0 0 0 0 vref 0 dac
-xdac_n top_n 0 0 0 0 0 0 0 0 0 vref 0 dac
-cw_top_p top_p 0 50f
-cw_top_n top_n 0 50f
-
-* Comparator into the logic's input load
-xdut top_p top_n clk cref outp outn vdda_comp 0 comparator
-cw_outp outp 0 6f
-cw_outn outn 0 6f
-
-* Tighten the tolerances, since the default reltol allows about 1 mV of error on a 0.9 V input
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .save v(top_p) v(top_n) v(clk) v(outp) v(outn) v(vdda_comp) v(cref_src) i(vcomp) i(vcref)
 + v(xdut.fia_outp) v(xdut.fia_outn) v(xdut.fia_clk) v(xdut.latch_clk) v(xdut.done) v(xdut.xfia.clkd)
 + v(xdut.xfia.top) v(xdut.xfia.bot) v(xdut.xfia.sp) v(xdut.xfia.sn) v(xdut.xfia.clkb)
