@@ -90,9 +90,9 @@ def wake_figures(text):
     reference = linearity.summary(inputs, running)
     linearity.check_points(inputs, woken)
     slope, intercept = linearity.fit_line(inputs, running)
-    own_slope, _ = linearity.fit_line(inputs, woken)
-    linearity.check_slope(own_slope)
-    own = linearity.line_error(inputs, woken)
+    own_line = linearity.fit_line(inputs, woken)
+    linearity.check_slope(own_line[0])
+    own = linearity.line_error(inputs, woken, own_line)
     return {
         "line_error_lsb": max(own, linearity.line_error(inputs, woken, (slope, intercept))),
         "wake_own_line_error_lsb": own,
