@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each design failure met while building the converter is kept here with its cause and the fix taken.
-Figures name the bench and corner that gave them. Every figure is from the schematic.
+Figures name the bench and corner that gave them where the note records it. The others came from earlier
+versions of the benches or from trial decks that were not kept, so they describe designs that are no longer
+in the project and cannot be re-run. Every figure is from the schematic.
 
 Sampler
 -------
@@ -44,7 +46,7 @@ Bootstrap sequencing
 Top-plate parasitic and gain
    With the 140 µm NMOS, the sampler's junctions and the comparator's input added about 7 % to the
    top-plate capacitance. The DAC steps shrank by that much and the gain error reached +7.6 % at tt, which
-   put the −1.1 V input at code 7, close to clipping. The 4 µm bootstrapped switch brought it to +1.3 %.
+   put the −1.1 V input at code 7, close to clipping. The 4 µm bootstrapped switch brought it to +1.3 % (``adc_dc``, tt).
 
 Comparator
 ----------
@@ -71,7 +73,7 @@ FIA outputs drifting at CM 0.3 V
    vref and CM 0.3 V.
 
 Energy
-   The first cut spent 416 fJ per decision, 170 fJ of it in the clock logic. Making only the rising-edge
+   In the ``comparator`` bench at tt, the first cut spent 416 fJ per decision, 170 fJ of it in the clock logic. Making only the rising-edge
    delay devices long and halving the latch brought it to 353 fJ at tt, still above the 300 fJ stretch row.
 
 Converter
