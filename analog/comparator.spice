@@ -9,10 +9,10 @@ xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 
 * Delay the latch clock so the pre-amplifier integrates first
 * Only the devices that make the rising edge are long, which keeps the gate load and the energy low.
-xdelay1_p delay1 clkb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=2.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay1_p delay1 clkb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=3.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay1_n delay1 clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay2_p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_clk_p latch_clk delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_clk_n latch_clk delay2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -25,13 +25,5 @@ xquench_n2 fia_clk done vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.1
 * Pre-amplifier and latch
 xfia inp inn fia_outp fia_outn fia_clk vref vdda vss fia
 xlatch fia_outp fia_outn latch_clk outp outn done vdda vss latch
-
-* Estimated wire loads
-cw_fia_outp fia_outp vss 4f
-cw_fia_outn fia_outn vss 4f
-cw_fia_clk fia_clk vss 3.5f
-cw_latch_clk latch_clk vss 3.5f
-cw_done done vss 3.5f
-cw_clkb clkb vss 3f
 
 .ends comparator

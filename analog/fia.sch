@@ -6,13 +6,13 @@ V {}
 S {}
 E {}
 T {Floating inverter amplifier} 0 -900 0 0 0.5 0.5 {}
-T {Balance point rather than wells tied to the plates. The recharge switches leave a junction on each
-plate whichever well the pair sits in, so the pair is sized to keep the plates within 0.3 V of the rails
-for a small input: the bottom plate stays above -0.26 V at CM 0.3 V and the top plate settles below
-vdda + 0.3 V at CM 0.9 V, with a short peak of vdda + 0.35 V at ss_cold as the outputs are released.
-At the full-scale first decision both outputs reach the plates, which puts the top plate
-near vref plus half the reservoir voltage, up to 0.4 V above vdda at 1.62 V. No balance point avoids that.
-Rising clock order: MRN opens, MTP closes, MRP opens, MTN closes, then the outputs are released.} 0 -800 0 0 0.2 0.2 {}
+T {The reservoir is recharged to vdda and vss, so its plates settle near CM + VSG and CM - VGS. The
+pair is sized so that no plate junction is forward biased by more than 0.3 V at CM 0.3 or 0.9 V.
+The outputs, sp and sn are cleared to vss in reset, and at the rising clock each output shares its
+charge with a capacitor precharged to vref. That starts the outputs near 0.9 V, inside the window where
+both halves stay saturated from CM 0.3 to 0.9 V. A reset to vref left the PMOS half in triode at CM 0.3 V.
+Rising clock order: MRN and the clears open, MTP closes, MRP opens, MTN closes and the share pulse starts,
+then the share pulse ends and the outputs integrate.} 0 -800 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 -220 0 0 {name=p3 lab=outp}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 380 0 0 1 {name=l6 lab=inn}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=sn}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
 T {Matched to MNP} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -240 0 0 {name=MPP
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MPP
 W=3
 L=0.5
 nf=1
@@ -70,15 +70,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -210 0 0 {name=l9 lab=outn}
-C {lab_pin.sym} -20 -240 0 1 {name=l10 lab=inp}
-C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=sp}
-C {lab_pin.sym} 20 -240 0 0 {name=l12 lab=vdda}
-T {HVT so the PMOS stays saturated with its drain at vref and CM 0.3 V. W sets the balance point} 60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -240 0 0 {name=MPN
+C {lab_pin.sym} 20 -210 0 0 {name=l1001 lab=outn}
+C {lab_pin.sym} -20 -240 0 1 {name=l1002 lab=inp}
+C {lab_pin.sym} 20 -270 0 0 {name=l1003 lab=sp}
+C {lab_pin.sym} 20 -240 0 0 {name=l1004 lab=vdda}
+T {Standard PMOS, so that the pair still integrates at ss, 0 C, 1.62 V. W sets the balance point} 60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=MPN
 W=3
 L=0.5
 nf=1
@@ -89,13 +89,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -210 0 0 {name=l13 lab=outp}
-C {lab_pin.sym} 380 -240 0 1 {name=l14 lab=inn}
-C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=sp}
-C {lab_pin.sym} 420 -240 0 0 {name=l16 lab=vdda}
+C {lab_pin.sym} 420 -210 0 0 {name=l1005 lab=outp}
+C {lab_pin.sym} 380 -240 0 1 {name=l1006 lab=inn}
+C {lab_pin.sym} 420 -270 0 0 {name=l1007 lab=sp}
+C {lab_pin.sym} 420 -240 0 0 {name=l1008 lab=vdda}
 T {Matched to MPP} 460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -480 0 0 {name=MTP
 W=2
@@ -136,7 +136,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l23 lab=bot}
 C {lab_pin.sym} 220 240 0 0 {name=l24 lab=vss}
 T {Tail switch, drops about 20 mV} 260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -480 0 0 {name=MRP
-W=1
+W=3
 L=0.15
 nf=1
 mult=1
@@ -149,11 +149,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -450 0 0 {name=l25 lab=top}
-C {lab_pin.sym} 780 -480 0 1 {name=l26 lab=clkd}
-C {lab_pin.sym} 820 -510 0 0 {name=l27 lab=vdda}
-C {lab_pin.sym} 820 -480 0 0 {name=l28 lab=vdda}
-T {Recharge, released one gate after MTP closes so that sp charges from vdda} 860 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -450 0 0 {name=l1009 lab=top}
+C {lab_pin.sym} 780 -480 0 1 {name=l1010 lab=clkd}
+C {lab_pin.sym} 820 -510 0 0 {name=l1011 lab=vdda}
+C {lab_pin.sym} 820 -480 0 0 {name=l1012 lab=vdda}
+T {Recharge, 3 um so that sp fills from vdda in the gap before clkd rises} 860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MRN
 W=1
 L=0.15
@@ -173,9 +173,9 @@ C {lab_pin.sym} 780 240 0 1 {name=l30 lab=clkb}
 C {lab_pin.sym} 820 270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 820 240 0 0 {name=l32 lab=vss}
 T {Recharge} 860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -240 0 0 {name=MOP
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -240 0 0 {name=MOP
 W=0.42
-L=0.35
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,17 +184,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -210 0 0 {name=l33 lab=outp}
-C {lab_pin.sym} 1180 -240 0 1 {name=l34 lab=clkdd}
-C {lab_pin.sym} 1220 -270 0 0 {name=l35 lab=vref}
-C {lab_pin.sym} 1220 -240 0 0 {name=l36 lab=vdda}
-T {Output reset, LVT passes 1.2 V at ss_cold and is on in power-down} 1260 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MON
+C {lab_pin.sym} 1220 -270 0 0 {name=l1013 lab=outp}
+C {lab_pin.sym} 1180 -240 0 1 {name=l1014 lab=clkb}
+C {lab_pin.sym} 1220 -210 0 0 {name=l1015 lab=vss}
+C {lab_pin.sym} 1220 -240 0 0 {name=l1016 lab=vss}
+T {Outputs and pair sources are cleared in reset, so both halves carry no current and keep no memory} 1260 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MON
 W=0.42
-L=0.35
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -203,17 +203,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 30 0 0 {name=l37 lab=outn}
-C {lab_pin.sym} 1180 0 0 1 {name=l38 lab=clkdd}
-C {lab_pin.sym} 1220 -30 0 0 {name=l39 lab=vref}
-C {lab_pin.sym} 1220 0 0 0 {name=l40 lab=vdda}
-T {Output reset} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 240 0 0 {name=MDP
+C {lab_pin.sym} 1220 -30 0 0 {name=l1017 lab=outn}
+C {lab_pin.sym} 1180 0 0 1 {name=l1018 lab=clkb}
+C {lab_pin.sym} 1220 30 0 0 {name=l1019 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l1020 lab=vss}
+T {Output clear} 1260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MCP
 W=0.42
-L=0.35
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -222,17 +222,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=outp}
-C {lab_pin.sym} 1180 240 0 1 {name=l42 lab=clkdb}
-C {lab_pin.sym} 1220 210 0 0 {name=l43 lab=outp}
-C {lab_pin.sym} 1220 240 0 0 {name=l44 lab=vdda}
-T {Dummy takes back the charge that MOP injects as it opens} 1260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 480 0 0 {name=MDN
+C {lab_pin.sym} 1220 210 0 0 {name=l1021 lab=sp}
+C {lab_pin.sym} 1180 240 0 1 {name=l1022 lab=clkb}
+C {lab_pin.sym} 1220 270 0 0 {name=l1023 lab=vss}
+C {lab_pin.sym} 1220 240 0 0 {name=l1024 lab=vss}
+T {Clears sp} 1260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MCN
 W=0.42
-L=0.35
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,14 +241,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 510 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 1180 480 0 1 {name=l46 lab=clkdb}
-C {lab_pin.sym} 1220 450 0 0 {name=l47 lab=outn}
-C {lab_pin.sym} 1220 480 0 0 {name=l48 lab=vdda}
-T {Dummy for MON} 1260 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 450 0 0 {name=l1025 lab=sn}
+C {lab_pin.sym} 1180 480 0 1 {name=l1026 lab=clkb}
+C {lab_pin.sym} 1220 510 0 0 {name=l1027 lab=vss}
+C {lab_pin.sym} 1220 480 0 0 {name=l1028 lab=vss}
+T {Clears sn} 1260 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -240 0 0 {name=MIP
 W=1
 L=0.15
@@ -343,7 +343,7 @@ C {lab_pin.sym} 2420 -210 0 0 {name=l65 lab=clkdb}
 C {lab_pin.sym} 2380 -240 0 1 {name=l66 lab=clkd}
 C {lab_pin.sym} 2420 -270 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 2420 -240 0 0 {name=l68 lab=vdda}
-T {Minimum size, drives the dummies} 2460 -200 0 0 0.2 0.2 {}
+T {Minimum size} 2460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MIN3
 W=0.42
 L=0.15
@@ -381,7 +381,7 @@ C {lab_pin.sym} 2820 -210 0 0 {name=l73 lab=clkdd}
 C {lab_pin.sym} 2780 -240 0 1 {name=l74 lab=clkdb}
 C {lab_pin.sym} 2820 -270 0 0 {name=l75 lab=vdda}
 C {lab_pin.sym} 2820 -240 0 0 {name=l76 lab=vdda}
-T {Long PMOS holds the outputs at vref while the plates settle} 2860 -200 0 0 0.2 0.2 {}
+T {Long PMOS sets the share pulse, about 1 ns, while the plates settle} 2860 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MIN4
 W=0.42
 L=0.15
@@ -401,11 +401,11 @@ C {lab_pin.sym} 2780 0 0 1 {name=l78 lab=clkdb}
 C {lab_pin.sym} 2820 30 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2820 0 0 0 {name=l80 lab=vss}
 T {Clock inverter} 2860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=COP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=COP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 210 0 0 {name=l81 lab=outp}
 C {lab_pin.sym} 1600 270 0 0 {name=l82 lab=vss}
-T {Output load, 9 fF, limits the output CM shift as the plates settle} 1660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 480 0 0 {name=CON model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {Output load, 20 fF. It sets how far the plates settling moves the output CM} 1660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 480 0 0 {name=CON model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 450 0 0 {name=l83 lab=outn}
 C {lab_pin.sym} 1600 510 0 0 {name=l84 lab=vss}
 T {Output load} 1660 520 0 0 0.2 0.2 {}
@@ -413,3 +413,160 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CRES model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 800 -150 0 0 {name=l85 lab=top}
 C {lab_pin.sym} 800 -90 0 0 {name=l86 lab=bot}
 T {C_RES 150 fF, reaches 9.5 fC of C_RES x dV_S at 63 mV of droop} 860 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -240 0 0 {name=MAP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -210 0 0 {name=l1029 lab=sharep}
+C {lab_pin.sym} 3180 -240 0 1 {name=l1030 lab=clkd}
+C {lab_pin.sym} 3220 -270 0 0 {name=l1031 lab=vref}
+C {lab_pin.sym} 3220 -240 0 0 {name=l1032 lab=vdda}
+T {Charges the share capacitor to vref in reset. On in power-down, so L 0.15 is allowed} 3260 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MAN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 30 0 0 {name=l1033 lab=sharen}
+C {lab_pin.sym} 3180 0 0 1 {name=l1034 lab=clkd}
+C {lab_pin.sym} 3220 -30 0 0 {name=l1035 lab=vref}
+C {lab_pin.sym} 3220 0 0 0 {name=l1036 lab=vdda}
+T {Matched to MAP} 3260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -240 0 0 {name=MSP1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -270 0 0 {name=l1037 lab=outp}
+C {lab_pin.sym} 3580 -240 0 1 {name=l1038 lab=clkd}
+C {lab_pin.sym} 3620 -210 0 0 {name=l1039 lab=midp}
+C {lab_pin.sym} 3620 -240 0 0 {name=l1040 lab=vss}
+T {Share pulse, clkd high and clkddb high, about 1 ns} 3660 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 0 0 0 {name=MSP2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -30 0 0 {name=l1041 lab=midp}
+C {lab_pin.sym} 3580 0 0 1 {name=l1042 lab=clkddb}
+C {lab_pin.sym} 3620 30 0 0 {name=l1043 lab=sharep}
+C {lab_pin.sym} 3620 0 0 0 {name=l1044 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 240 0 0 {name=MSN1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 210 0 0 {name=l1045 lab=outn}
+C {lab_pin.sym} 3580 240 0 1 {name=l1046 lab=clkd}
+C {lab_pin.sym} 3620 270 0 0 {name=l1047 lab=midn}
+C {lab_pin.sym} 3620 240 0 0 {name=l1048 lab=vss}
+T {Matched to MSP1} 3660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 480 0 0 {name=MSN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 450 0 0 {name=l1049 lab=midn}
+C {lab_pin.sym} 3580 480 0 1 {name=l1050 lab=clkddb}
+C {lab_pin.sym} 3620 510 0 0 {name=l1051 lab=sharen}
+C {lab_pin.sym} 3620 480 0 0 {name=l1052 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 240 0 0 {name=MIP5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 270 0 0 {name=l1053 lab=clkddb}
+C {lab_pin.sym} 3180 240 0 1 {name=l1054 lab=clkdd}
+C {lab_pin.sym} 3220 210 0 0 {name=l1055 lab=vdda}
+C {lab_pin.sym} 3220 240 0 0 {name=l1056 lab=vdda}
+T {Ends the share pulse} 3260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 480 0 0 {name=MIN5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 450 0 0 {name=l1057 lab=clkddb}
+C {lab_pin.sym} 3180 480 0 1 {name=l1058 lab=clkdd}
+C {lab_pin.sym} 3220 510 0 0 {name=l1059 lab=vss}
+C {lab_pin.sym} 3220 480 0 0 {name=l1060 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -240 0 0 {name=CSP model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -270 0 0 {name=l1062 lab=sharep}
+C {lab_pin.sym} 4000 -210 0 0 {name=l1063 lab=vss}
+T {Share capacitor, 64 fF. With the 20 fF load and the junctions the outputs start at about 0.9 V} 4060 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CSN model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -30 0 0 {name=l1065 lab=sharen}
+C {lab_pin.sym} 4000 30 0 0 {name=l1066 lab=vss}
+T {Matched to CSP} 4060 40 0 0 0.2 0.2 {}
