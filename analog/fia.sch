@@ -365,7 +365,7 @@ C {lab_pin.sym} 2420 0 0 0 {name=l72 lab=vss}
 T {Clock inverter} 2460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -240 0 0 {name=MIP4
 W=0.42
-L=1.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,7 +381,7 @@ C {lab_pin.sym} 2820 -210 0 0 {name=l73 lab=clkdd}
 C {lab_pin.sym} 2780 -240 0 1 {name=l74 lab=clkdb}
 C {lab_pin.sym} 2820 -270 0 0 {name=l75 lab=vdda}
 C {lab_pin.sym} 2820 -240 0 0 {name=l76 lab=vdda}
-T {Long PMOS sets the share pulse, about 1 ns, while the plates settle} 2860 -200 0 0 0.2 0.2 {}
+T {With CDD, sets the share pulse while the plates settle} 2860 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MIN4
 W=0.42
 L=0.15
@@ -570,3 +570,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CSN model=cap_mim_m3_1 W=5.5 
 C {lab_pin.sym} 4000 -30 0 0 {name=l1065 lab=sharen}
 C {lab_pin.sym} 4000 30 0 0 {name=l1066 lab=vss}
 T {Matched to CSP} 4060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 240 0 0 {name=CDD model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 210 0 0 {name=l1201 lab=clkdd}
+C {lab_pin.sym} 4000 270 0 0 {name=l1202 lab=vss}
+T {20 fF. The outputs need about a nanosecond of sharing, and a long PMOS in its place kicked clkdd below vss} 4060 280 0 0 0.2 0.2 {}
