@@ -19,7 +19,7 @@ C {opin.sym} -300 -100 0 0 {name=p6 lab=done}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MT
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -36,9 +36,9 @@ C {lab_pin.sym} 220 210 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 180 240 0 1 {name=l2 lab=clk}
 C {lab_pin.sym} 220 270 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 240 0 0 {name=l4 lab=vss}
-T {Tail, off in reset so the latch draws no static current} 260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=1
+T {Tail, off in reset so the latch draws no static current. Sized with the pair} 260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -48,16 +48,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=xn}
 C {lab_pin.sym} -20 0 0 1 {name=l6 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-T {Input pair, conducts well with its gates near vref} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
-W=1
+T {LVT input pair, 2 um, so it still conducts at ss, 0 C with the FIA outputs near 0.7 V} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2
+W=2
 L=0.15
 nf=1
 mult=1
@@ -67,7 +67,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=xp}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
 T {Matched to M1} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=M3
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -93,9 +93,9 @@ C {lab_pin.sym} 20 -270 0 0 {name=l13 lab=latn}
 C {lab_pin.sym} -20 -240 0 1 {name=l14 lab=latp}
 C {lab_pin.sym} 20 -210 0 0 {name=l15 lab=xn}
 C {lab_pin.sym} 20 -240 0 0 {name=l16 lab=vss}
-T {Cross-coupled NMOS} 60 -200 0 0 0.2 0.2 {}
+T {Cross-coupled NMOS, 1 um for the drawn wiring on latn and latp} 60 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=M4
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -114,7 +114,7 @@ C {lab_pin.sym} 420 -210 0 0 {name=l19 lab=xp}
 C {lab_pin.sym} 420 -240 0 0 {name=l20 lab=vss}
 T {Matched to M3} 460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -480 0 0 {name=M5
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 -510 0 0 {name=l23 lab=vdda}
 C {lab_pin.sym} 20 -480 0 0 {name=l24 lab=vdda}
 T {Cross-coupled PMOS, HVT for power-down leakage} 60 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -480 0 0 {name=M6
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1220 -270 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 1220 -240 0 0 {name=l44 lab=vdda}
 T {Precharge} 1260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -480 0 0 {name=M11
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -245,9 +245,9 @@ C {lab_pin.sym} 1620 -450 0 0 {name=l45 lab=q}
 C {lab_pin.sym} 1580 -480 0 1 {name=l46 lab=set_n}
 C {lab_pin.sym} 1620 -510 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 1620 -480 0 0 {name=l48 lab=vdda}
-T {SR latch NAND, minimum size} 1660 -440 0 0 0.2 0.2 {}
+T {SR latch NAND, twice minimum so that wiring is a small part of each node} 1660 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -480 0 0 {name=M12
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -266,7 +266,7 @@ C {lab_pin.sym} 2020 -510 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 2020 -480 0 0 {name=l52 lab=vdda}
 T {SR latch NAND} 2060 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -240 0 0 {name=M13
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1620 -210 0 0 {name=l55 lab=nq}
 C {lab_pin.sym} 1620 -240 0 0 {name=l56 lab=vss}
 T {SR latch NAND} 1660 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M14
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1620 30 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l60 lab=vss}
 T {SR latch NAND} 1660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 -480 0 0 {name=M15
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -323,7 +323,7 @@ C {lab_pin.sym} 2420 -510 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 2420 -480 0 0 {name=l64 lab=vdda}
 T {SR latch NAND} 2460 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -480 0 0 {name=M16
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -342,7 +342,7 @@ C {lab_pin.sym} 2820 -510 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 2820 -480 0 0 {name=l68 lab=vdda}
 T {SR latch NAND} 2860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -240 0 0 {name=M17
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -361,7 +361,7 @@ C {lab_pin.sym} 2420 -210 0 0 {name=l71 lab=nqb}
 C {lab_pin.sym} 2420 -240 0 0 {name=l72 lab=vss}
 T {SR latch NAND} 2460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M18
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -380,7 +380,7 @@ C {lab_pin.sym} 2420 30 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l76 lab=vss}
 T {SR latch NAND} 2460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 -480 0 0 {name=M19
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -399,7 +399,7 @@ C {lab_pin.sym} 3220 -510 0 0 {name=l79 lab=vdda}
 C {lab_pin.sym} 3220 -480 0 0 {name=l80 lab=vdda}
 T {Decision detect, high once either side has fallen} 3260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -480 0 0 {name=M20
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -418,7 +418,7 @@ C {lab_pin.sym} 3620 -510 0 0 {name=l83 lab=vdda}
 C {lab_pin.sym} 3620 -480 0 0 {name=l84 lab=vdda}
 T {Decision detect} 3660 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -240 0 0 {name=M21
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -437,7 +437,7 @@ C {lab_pin.sym} 3220 -210 0 0 {name=l87 lab=nd}
 C {lab_pin.sym} 3220 -240 0 0 {name=l88 lab=vss}
 T {Decision detect} 3260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M22
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -456,7 +456,7 @@ C {lab_pin.sym} 3220 30 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l92 lab=vss}
 T {Decision detect} 3260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4000 -480 0 0 {name=M23
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -475,7 +475,7 @@ C {lab_pin.sym} 4020 -510 0 0 {name=l95 lab=vdda}
 C {lab_pin.sym} 4020 -480 0 0 {name=l96 lab=vdda}
 T {Buffer, gives both latch nodes the same load whatever q holds} 4060 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -240 0 0 {name=M24
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -494,7 +494,7 @@ C {lab_pin.sym} 4020 -210 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 4020 -240 0 0 {name=l100 lab=vss}
 T {Buffer} 4060 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4400 -480 0 0 {name=M25
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -513,7 +513,7 @@ C {lab_pin.sym} 4420 -510 0 0 {name=l103 lab=vdda}
 C {lab_pin.sym} 4420 -480 0 0 {name=l104 lab=vdda}
 T {Buffer} 4460 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -240 0 0 {name=M26
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -532,7 +532,7 @@ C {lab_pin.sym} 4420 -210 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 4420 -240 0 0 {name=l108 lab=vss}
 T {Buffer} 4460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4800 -480 0 0 {name=M27
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -551,7 +551,7 @@ C {lab_pin.sym} 4820 -510 0 0 {name=l111 lab=vdda}
 C {lab_pin.sym} 4820 -480 0 0 {name=l112 lab=vdda}
 T {Buffer} 4860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -240 0 0 {name=M28
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -570,7 +570,7 @@ C {lab_pin.sym} 4820 -210 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 4820 -240 0 0 {name=l116 lab=vss}
 T {Buffer} 4860 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5200 -480 0 0 {name=M29
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -589,7 +589,7 @@ C {lab_pin.sym} 5220 -510 0 0 {name=l119 lab=vdda}
 C {lab_pin.sym} 5220 -480 0 0 {name=l120 lab=vdda}
 T {Buffer} 5260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -240 0 0 {name=M30
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
