@@ -5,12 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/amesar.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard analog/*.sch)
-NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS)) build/netlist/comparator.spice
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist comp adc sampler corners unit signoff test clean
+.PHONY: all netlist layout pex layout-png comp adc sampler corners mc unit signoff test clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # Netlist every leaf schematic as a subcircuit
 netlist: $(NETLISTS)
@@ -19,6 +19,30 @@ build/netlist/%.spice: analog/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt' $@ || { echo "xschem wrote no subcircuit for $<"; exit 1; }
+
+# Join the comparator level with its two leaf cells, the drawn core's schematic
+build/netlist/comparator.spice: analog/comparator.spice build/netlist/fia.spice build/netlist/latch.spice
+	{ cat build/netlist/fia.spice build/netlist/latch.spice; grep -v '^\.include' analog/comparator.spice; } > $@
+
+# Draw the comparator core in Magic and stream it to GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Extract the drawn comparator after matching it to its schematic
+pex: layout netlist
+	signoff extract signoff/comparator.toml comparator
+
+# Render the layout picture kept in the documents
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/render.py
+	$${PYTHON_EXE:-python3} layout/render.py $< $@
 
 include rtl/Makefile.inc
 
@@ -33,6 +57,25 @@ adc: all
 # Run the sampler bench at typical
 sampler: netlist
 	signoff sim $(MAIN) sampler --corner tt
+
+# Run 30 mismatch samples of the comparator offset and the DC line at typical, and record them in doc/mc.rst
+# The summary is written even when samples fail, since the failures are part of the record.
+MC_JOBS ?= 6
+MC_COMMAND = signoff sim $(MAIN) comparator_offset adc_dc --corner tt --samples 30 -j $(MC_JOBS) --out build/signoff/mc
+mc: all
+	@mkdir -p build/signoff
+	$(MC_COMMAND) 2>&1 | tee build/signoff/mc.log || true
+	python3 scripts/sim_summary.py mc build/signoff/mc --command "$(MC_COMMAND)" --document doc/mc.rst
+
+# Run each block's shortest bench and the DC line at the skewed corners and the crossings, into doc/corners.rst
+CORNERS := sf,fs,ss_hot_low,ff_hot_low,ss_cold_high,ff_cold_high,ff_hot_rc_high,ss_cold_rc_low
+CORNERS_JOBS ?= 6
+CORNERS_COMMAND = signoff sim signoff/corners/amesar_corners.toml comparator sampler dac_settle adc_dc --corner $(CORNERS) --samples 0 -j $(CORNERS_JOBS) --out build/signoff/corners
+corners: all
+	@mkdir -p build/signoff
+	$(CORNERS_COMMAND) 2>&1 | tee build/signoff/corners.log || true
+	python3 scripts/sim_summary.py corners build/signoff/corners --config signoff/corners/amesar_corners.toml --corners $(CORNERS) \
+		--log build/signoff/corners.log --command "$(CORNERS_COMMAND)" --document doc/corners.rst
 
 # Run the post-script tests
 unit:

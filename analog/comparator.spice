@@ -8,14 +8,15 @@ xclk_p clkb clk vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.6 L=0.15 nf=1 ad=0.174
 xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Delay the latch clock so the pre-amplifier integrates first
-* Each slow edge comes from a 1 um device into a 20 fF MIM. Longer devices alone kicked their small
-* drain nodes 0.8 V past the rails through their channel charge.
+* Each slow edge comes from a 1 um device into a 3 x 4 um MIM (about 26 fF). Longer devices alone kicked
+* their small drain nodes 0.8 V past the rails through their channel charge. 3 x 3 um MIMs left the drawn
+* FIA gain at CM 0.3 V at 3.5 at slow, 0 C, 1.62 V with low passives, under the budget of 4.
 xdelay1_p delay1 clkb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay1_n delay1 clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=4 MF=1 m=1
 xdelay2_p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=4 MF=1 m=1
 xlatch_clk_p latch_clk delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_clk_n latch_clk delay2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -401,11 +401,12 @@ C {lab_pin.sym} 2780 0 0 1 {name=l78 lab=clkdb}
 C {lab_pin.sym} 2820 30 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2820 0 0 0 {name=l80 lab=vss}
 T {Clock inverter} 2860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=COP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=COP model=cap_mim_m3_1 W=3 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 210 0 0 {name=l81 lab=outp}
 C {lab_pin.sym} 1600 270 0 0 {name=l82 lab=vss}
-T {Output load, 20 fF. It sets how far the plates settling moves the output CM} 1660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 480 0 0 {name=CON model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {Output load, about 13 fF. With the 18 fF of drawn wiring on each output the total is near 30 fF,
+which sets how far the plates settling moves the output CM. 3 x 3 um gave FIA gain 3.8 drawn at ss_cold} 1660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 480 0 0 {name=CON model=cap_mim_m3_1 W=3 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 450 0 0 {name=l83 lab=outn}
 C {lab_pin.sym} 1600 510 0 0 {name=l84 lab=vss}
 T {Output load} 1660 520 0 0 0.2 0.2 {}

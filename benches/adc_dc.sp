@@ -32,6 +32,15 @@ echo "adc_dc: eight conversions"
 tran 1n 82u 0 2n
 let half = v(vddd)[0] / 2
 
+* Count the valid pulses, one for each input
+let points = length(time)
+let last = points - 1
+let before = last - 1
+let valid_high = v(valid) gt half
+let valid_rises = valid_high[1,$&last] - valid_high[0,$&before]
+let valid_count = mean(valid_rises gt 0) * length(valid_rises)
+echo "valid_count = $&valid_count"
+
 * Read each code 100 ns into its valid cycle
 let inputs = vector(8) * 2.2 / 7 - 1.1
 let k = 1

@@ -55,6 +55,7 @@ let fastest = 1e9
 let wrong = 0
 let energy_sum = 0
 let idle_worst = 0
+let diff_pos = 0
 let k = 1
 foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75 pos_0p9 neg_0p9 pos_fs neg_fs
   let start = k * 1.25e-6
@@ -129,6 +130,12 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
   echo "energy_fj_$case = $&energy"
   if k < 11
     echo "fia_gain_$case = $&fia_gain"
+    * Gain as the slope between the +1 and -1 mV cases at one CM, free of the comparator's own offset
+    if sign < 0
+      let slope_gain = (diff_pos - diff_at) / 2e-3
+      echo "fia_gain = $&slope_gain"
+    end
+    let diff_pos = diff_at
     echo "decision_ns = $&delay"
     let slowest = max(slowest, delay)
     let fastest = min(fastest, delay)

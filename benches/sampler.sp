@@ -73,8 +73,24 @@ save top_0p3 top_0p6 top_0p9 top_1p2 top_1p45 top_1p5 top_sw_1p45 top_sw_1p5
 + vron_a_0p3#branch vron_a_0p9#branch vron_a_0p95#branch vron_a_1p0#branch vron_a_1p2#branch
 + vron_a_1p5#branch
 + top_line_0 top_line_1 top_line_2 top_line_3 top_line_4 top_line_5 top_line_6 top_line_7
+
+* List every node of the samplers at the 0.3 and 1.5 V pins for scripts/stress.py
+set stress_nodes = ( top_0p3 top_1p5 top_sw_1p5 sample vdda xhold_0p3.in xhold_1p5.in xswitched_1p5.in )
+foreach hold xhold_0p3 xhold_1p5 xswitched_1p5
+  foreach net boost_bottom boost_top boost_x clamp delay gate guard late late_b late_n pull sample_b sample_d tail well
+    set stress_nodes = ( $stress_nodes {$hold}.xsampler.{$net} )
+  end
+end
+save $stress_nodes
+
 echo "sampler: transient, open at 4.2 us, hold to 10.5 us"
 tran 2n 10.6u 0 5n
+
+* Write the listed nodes into the run folder
+echo "sampler: node voltages of the extreme pins into stress.txt"
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt $stress_nodes
 
 echo "sampler: tracking resistance"
 meas tran iron_0p3 find i(vron_a_0p3) at=4u

@@ -4,7 +4,8 @@ Design notes
 Each design failure met while building the converter is kept here with its cause and the fix taken.
 Figures name the bench and corner that gave them where the note records it. The others came from earlier
 versions of the benches or from trial decks that were not kept, so they describe designs that are no longer
-in the project and cannot be re-run. Every figure is from the schematic.
+in the project and cannot be re-run. Figures are from the schematic unless a note calls them extracted, which
+means the comparator's capacitance-only extraction (``signoff sim``, comparator with its layout key).
 
 Sampler
 -------
@@ -48,6 +49,22 @@ Top-plate parasitic and gain
    top-plate capacitance. The DAC steps shrank by that much and the gain error reached +7.6 % at tt, which
    put the −1.1 V input at code 7, close to clipping. The 4 µm bootstrapped switch brought it to +1.3 % (``adc_dc``, tt).
 
+Boost junctions and gates past the rails
+   A scratch stress deck showed the bootstrapped sampler's discharge cascode with 2.06 V from drain to
+   source at ss_cold for a few nanoseconds, and switching edges pushing several devices 10 to 150 mV past
+   vdda. The ``sampler`` bench now writes the waveforms of its samplers at 0.3 and 1.5 V pins, and
+   ``scripts/stress.py`` prints the largest junction forward bias and gate voltage (project rows
+   ``sampler_junctions`` and ``sampler_gates``, and the same at 0 C and 1.98 V at ss and ff). Four causes
+   were found and mended. The PMOS devices on ``boost_top`` sat in a well at vdda, so their diffusions
+   forward biased whenever ``boost_top`` rose past it; ``MCT`` and ``MT`` now sit in a well switched
+   between vdda and ``boost_top`` (``MWB``, ``MWC``, ``CW``). The gate discharge path drained the boost
+   into vss while ``late`` was still high; ``MGS`` now cuts it one inverter after ``sample`` rises. The
+   capacitor bottom was released before the gate had charged; ``clamp`` now follows ``late`` by 1 to
+   2 ns. A 5 µm delay pull-up kicked ``delay`` past vdda with its channel charge; it is now 2 µm long
+   into a 130 fF capacitor. With these, the sampler bench reads a junction margin of 41 to 90 mV and a
+   gate margin of 12 to 15 mV at the three corners, and 7.3 and 2.4 mV at ss, 0 C, 1.98 V
+   (``signoff sim signoff/amesar.toml sampler``).
+
 Comparator
 ----------
 
@@ -65,7 +82,7 @@ Latch firing before the FIA had gain
    The latch clock delay was too short and the latch decided with an FIA gain below 1. The delay chain
    now uses long (2.8 µm) devices on the rising edge only, which also keeps its energy low.
 
-FIA outputs drifting at CM 0.3 V
+FIA outputs drifting at CM 0.3 V (first cut)
    Charge from the plates settling coupled through the pair's gate-source capacitance and the reset switch,
    and the PMOS went into triode with a gain near 1. The outputs are now held at vref until both tails
    conduct, each output carries a 9 fF MIM load, and the reset switch is minimum size with a dummy. The
@@ -75,6 +92,95 @@ FIA outputs drifting at CM 0.3 V
 Energy
    In the ``comparator`` bench at tt, the first cut spent 416 fJ per decision, 170 fJ of it in the clock logic. Making only the rising-edge
    delay devices long and halving the latch brought it to 353 fJ at tt, still above the 300 fJ stretch row.
+
+FIA gain collapsing at CM 0.3 V when hot
+   With the outputs reset to vref, the FIA's PMOS half started in triode at CM 0.3 V, because its source
+   settles near CM + VSG (about 1.35 to 1.5 V) and its drain sat at 1.2 V. The ``comparator`` bench read
+   an FIA gain of 4.2 and 10.7 at tt, 1.3 and 3.9 at ss, 85 C, 1.62 V and 1.2 and 3.0 at ff, 85 C,
+   1.62 V, against 12 to 20 at CM 0.9 V (trial runs of the bench on a copy of the first cut's netlist
+   without its wire loads, not kept). The reset level must lie between about 0.5 and 1.2 V at every corner,
+   and no pin supplies such a level without a static bias. The outputs are now cleared to vss in reset and
+   share their charge with a 64 fF capacitor precharged to vref as the clock rises, which starts them near
+   0.9 V.
+
+Crowbar current with unequal output precharge
+   A first version precharged outp to vdda and outn to vss and shorted them at the rising clock. Through
+   the floating pair sources the PMOS and NMOS halves joined the two outputs, and 50 µA flowed for the
+   whole reset. Both outputs now start from the same level, and each shares with its own capacitor.
+
+Memory of the previous decision
+   After a full-scale decision, the next decision at CM 0.3 V had an output CM 0.15 V higher and a third
+   of the FIA gain of the following one (3.5 against 13.8 at tt), which is the sign asymmetry that the
+   review saw. The pair sources ``sp`` and ``sn`` floated in reset and crept in subthreshold, so their
+   level at the next rising clock depended on history. The outputs, ``sp`` and ``sn`` are now cleared to
+   vss in reset, where neither half carries current, and the gains at ±1 mV agree within 10 %.
+
+Output CM moving against the input CM
+   When the tail switches close, the floating reservoir with the pair's gate and junction capacitance
+   moves to its balance point, which lies near CM + VSG and CM − VGS. The charge that moves it lands on the
+   outputs. With 9 fF output loads the output CM fell to 0.46 V at CM 0.9 V and the NMOS latch pair barely
+   conducted (decisions of up to 219 ns at ss_cold). The output loads are now 20 fF and the share pulse
+   lasts about a nanosecond, so the plates settle while the outputs are tied to the share capacitors. The
+   output CM then stays between 0.7 and 1.0 V. Without the 20 fF load on ``clkdd`` the share pulse was too
+   short, and the output CM fell to 0.3 V at CM 0.9 V.
+
+Reservoir charged to vref
+   A reservoir recharged from vref (1.2 V) with an LVT pair keeps both plates within 0.3 V of the rails by
+   construction. The FIA gain at CM 0.3 V fell to 0.8 to 2.5, because the charge that moves the plates to
+   their balance point then shifted the output CM by 0.3 V, and the NMOS latch could not decide on outputs
+   near 0.6 V. The reservoir stays at vdda. The cost is the tail switches' gate voltage, listed below.
+
+Integration at ss_cold
+   With the HVT PMOS pair the FIA gain at ss_cold stayed near 2 to 4, because the pair ran far below
+   threshold (0.01 V of overdrive shared by both halves at 1.62 V). The pair PMOS is now a standard-threshold
+   device, and the latch clock comes about 25 % later. The gain at CM 0.3 V is at least 5.7 at every
+   signoff corner and crossing tried.
+
+Long delay devices kicking their drains past the rails
+   The comparator stress bench showed ``delay2`` 0.81 V below vss and the latch-clock inverter's gate
+   2.6 V from its source for a moment at every falling clock. A long device (L 3.6 µm) carries several
+   femtofarads of channel charge, and a fast edge on its gate or source moved that charge onto a drain node
+   of 2 to 4 fF. Two attempts kept the long devices: a short switch in series with a rail-gated long device
+   moved the kick to ``delay1`` (0.68 V), and a delayed release of the pull-down left ``delay1`` at 0.5 V
+   and, in the FIA, overshot ``clkdd`` to 2.7 V. Each slow edge now comes from a 1 µm device into a 20 fF
+   MIM, and no junction in the comparator is forward biased by more than 0.22 V at tt.
+
+Latch slowed by drawn wiring
+   The first drawing of the comparator (same devices as the schematic) was DRC-clean and LVS-matched, but
+   its extraction decided in 44.7 ns at ss_cold (12.6 ns at tt, 5.95 ns at ff_hot) against 14 ns on the
+   schematic, and the comparator alone in 45.5 ns. About 10 fF of wiring sat on each of ``latn`` and
+   ``latp`` and 5 to 6 fF on ``set_n``, ``reset_n``, ``outp`` and ``outn``, against gate loads of a few
+   femtofarads. The latch's input pair and tail became LVT and 2 µm wide, its regenerating devices 1 µm
+   and the SR latch and buffers 0.84 µm, so that the wiring is a smaller part of each node, and the latch
+   was redrawn in compact rows. The extraction then decided in 18.4 ns at ss_cold.
+
+FIA gain lost to drawn output wiring
+   The extraction put about 18 fF of wiring on each FIA output, most of it the twin runs to the latch and
+   their shields, on top of the 20 fF MIM loads. The FIA gain at CM 0.3 V fell from 5.8 on the schematic to
+   3.8 at ss_cold, under the budget of 4 (``comparator`` bench, ``fia_gain``, the slope between +1 and
+   −1 mV). The MIM loads are now 3 × 2 µm (about 13 fF), so the total stays near 30 fF, above the 20 fF that
+   the output CM needs. The extracted gain is at least 4.4 and the decision time at most 15.5 ns at
+   ss_cold. A 2 × 2 µm load broke the MIM spacing rule against the vss strap under it, so the load keeps
+   its 3 µm width and moves down to keep its bottom plate on that strap.
+
+FIA gain at slow, cold, low-supply with low passives
+   ``make corners`` read a drawn FIA gain of 3.48 at CM 0.3 V at ss, 0 C, 1.62 V with low passives, where
+   the 3 × 3 µm delay MIMs shorten the latch-clock delay and with it the integration window. The delay
+   MIMs are now 3 × 4 µm. The gain there is 4.24 and the decision time 19.84 ns at CM 0.9 V, and at
+   ss_cold 5.32 and 17.58 ns (``signoff sim``, comparator bench, extracted).
+
+Offset change over CM with mismatch
+   With five mismatch samples at tt, the extracted comparator's trip point moved by up to 1.85 mV between
+   CM 0.3 and 0.9 V (``comparator_offset``, sample 2), against the project row's 1 mV, by 2.02 mV after
+   the output loads were reduced, and by 1.79 mV with the longer latch-clock delay. Shifting the
+   threshold of one pair device at a time by 5 mV on the schematic moved the trip point by a share that
+   changes only from 0.59 to 0.63 (NMOS) and 0.41 to 0.37 (PMOS) over CM, so the weighting of the two
+   halves explains a few tenths of a millivolt. The change scales with the pair's matching: on the same
+   five schematic samples, doubling both pair widths lowered the worst change from 0.75 to 0.57 mV.
+   Quadrupling them (14/0.5 and 12/0.5), and doubling both width and length, made the trip point at CM
+   0.9 V jump by up to 14 mV, because the larger pair's charge moves the output CM as in the note above.
+   The pair stays at 3.5/0.5 and 3/0.5, and the row is pending. ``make mc`` reads a mean change of 0.76 mV
+   and a sigma of 0.59 mV over 30 samples, 8 of them above 1 mV (``doc/mc.rst``).
 
 Converter
 ---------
@@ -98,6 +204,23 @@ Reset missed by the co-simulation
    d_cosim starts every Verilog input at 0 without an event, so a reset held low from t = 0 acted only at
    the first clock edge. The benches start rst_n high and pull it low at 10 ns.
 
+Layout
+------
+
+The first drawing, made at the revision before the latch was widened, was DRC-clean and LVS-matched after
+these repairs.
+
+- Tcl's integer division split a 3 µm device into two fingers of 1 µm, which LVS caught as a size
+  mismatch. The script divides a width into fingers as a real number.
+- The kit's device generator does not put the diffusion at a fixed place in its cell, so devices of
+  different widths in one row sat at different heights. The script reads each generated cell's diffusion
+  edge and places the row by it.
+- In the ABBA input pair, the outer output columns couple to the rail through the dummies beside them and
+  the inner ones did not, so the two FIA outputs differed in capacitance. Short rail straps (trims) beside
+  the inner columns give them the same coupling; the extracted outputs now differ by 0.05 fF.
+- A MIM capacitor closer than 1.34 µm to unrelated metal3 breaks Magic's ``capm.11``. The delay capacitors
+  sit above the clock rows, clear of the risers.
+
 Bench and script faults
 -----------------------
 
@@ -109,5 +232,12 @@ Bench and script faults
   delay of 0. The decks use ``gt`` and 1 ps.
 - Icarus returned 5 for ``$countones`` of an all-zero expression in the logic testbench. The testbench
   counts bits with a function of its own.
+- Once the comparator's rows ran on its extraction, the planted fault that wired the latch clock to
+  ``delay2`` in ``analog/comparator.spice`` was no longer caught: it changed only the schematic, which the
+  rows no longer simulate. The planted fault now enters the latch-clock delay capacitors as 3 × 20 µm in
+  both the schematic and the layout script, so the drawn comparator still matches its schematic, and
+  ``comparator_decision_time`` fails on the extraction (24.6 ns at tt and 52.3 ns at ss_cold for the
+  comparator alone). A first try at 3 × 40 µm gave a MIM that the layout did not connect, so the faulted
+  runs failed to converge, which is no catch.
 - The comparator bench first raised the comparator clock 50 ns after the sampler opened, which is before
   the bootstrapped switch opens at ss_cold (58 ns). The clock now follows 150 ns after.

@@ -29,8 +29,8 @@ Findings of the first review
        forward biasing four source junctions. At the full-scale first decision a PMOS sees 2.47 V.
      - erodes margin
      - Balance point placed by sizing the pair (LVT NMOS 3.5/0.5, HVT PMOS 3/0.5). The bottom plate stays
-       above −0.26 V. At the full-scale first decision the top plate still reaches vdda + 0.33 to 0.41 V
-       and a tail switch sees vdda + 0.31 V, so the finding stays open in ``signoff/pending``.
+       above −0.26 V. The top plate above vdda and the tail switch's gate voltage came back as R12 below,
+       where they are repaired and held by rows.
      - ``comparator`` bench: plate extremes, bulk currents and largest VGS and VDS at ±1 mV (CM 0.3, 0.9 V)
        and ±1.2 V (CM 0.9 V), every corner.
    * - R3
@@ -72,8 +72,10 @@ Findings of the first review
    * - R9
      - The locked comparator rows would be judged on the schematic, never on the extraction.
      - blocks decision time as written
-     - Once drawn, the comparator gets its layout key, so the locked rows run on its extraction.
-     - Comes with the layout; pending.
+     - The comparator is drawn (``layout/comparator.tcl``) and has its layout key in
+       ``signoff/amesar.toml``, so the locked rows run on its extraction.
+     - ``signoff run signoff/amesar.toml`` reports the comparator rows on the extracted netlist;
+       ``signoff/comparator.toml`` holds DRC, LVS and the layout fault.
    * - R10
      - Eight equal steps of 134.1 LSB leave an ideal quantizer 0.405 LSB off its fitted line, and 0.583 LSB
        with a 0.7 LSB offset.
@@ -124,3 +126,72 @@ design as built.
      - hides a failing row
      - The post script averages each supply's current apart and counts only current drawn from it.
      - Unit test with 210 nA drawn from VDDA and 150 nA returned into VREF, which must read 210 nA.
+
+Review of the first cut
+-----------------------
+
+The first cut, converting at every signoff corner on the schematic without mismatch, was reviewed with its
+benches. Each finding is repaired in the design or held by a row, and the run that covers it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The FIA gain at ±1 mV and CM 0.3 V read 0.95 and 3.28 at ss, 85 C, 1.62 V, 1.35 and 3.11 at ff,
+       85 C, 1.62 V, and 2.06 and 3.20 at ss_cold, against 11 to 19 at CM 0.9 V: with the outputs reset to
+       vref the PMOS half started in triode. With five mismatch samples, ``adc_dc`` at ff, 85 C, 1.62 V read
+       1.45 LSB in one sample. No bench measured the offset change over CM.
+     - blocks DC linearity with mismatch at a crossing
+     - Outputs cleared to vss in reset and started near 0.9 V by charge sharing with 64 fF precharged to
+       vref; standard-threshold PMOS pair; later latch clock; output MIM loads sized with the drawn wiring
+       (design notes).
+     - ``comparator`` bench prints ``fia_gain``, the slope between +1 and −1 mV at each CM; project rows
+       ``comparator_fia_gain`` (at least 4, every corner, extracted) and
+       ``comparator_fia_gain_hot_low_supply`` (ss and ff at 85 C, 1.62 V). ``comparator_offset`` bench and
+       project row ``comparator_offset_change`` (five samples, tt); ``dc_linearity_mismatch`` (five samples,
+       tt); ``make corners`` (``doc/corners.rst``).
+   * - R12
+     - The reservoir's top plate reached 2.17 V at tt and 2.35 V at ff, 0 C, 1.98 V, forward biasing PMOS
+       diffusions into their well at vdda, and a tail switch saw up to 2.29 V gate to source. The
+       bootstrapped sampler's cascode saw 2.06 V, and edges pushed devices 10 to 150 mV past vdda.
+     - erodes margin (junction leakage, oxide)
+     - Comparator: charge-sharing reset, short delay devices into MIM loads. Sampler: the boost PMOS devices
+       in a switched well, and the gate discharge, capacitor bottom and delay pull-up retimed (design
+       notes).
+     - ``comparator_stress`` and ``sampler`` benches with ``scripts/stress.py``; project rows
+       ``comparator_junctions``, ``comparator_gates``, ``sampler_junctions``, ``sampler_gates`` at every
+       corner, and the sampler's at ss and ff at 0 C, 1.98 V. ``comparator_gates`` is pending (out of reach
+       with the reservoir at vdda, ``signoff/pending``).
+   * - R13
+     - The noise estimate ran at CM 0.6 V only and typed the pair's sizes again, so it could not follow the
+       extraction; at CM 0.3 V it read 530 µV at ss_cold.
+     - erodes margin (noise)
+     - ``comparator_noise`` is a command bench with cell ``comparator`` that reads the pair devices from the
+       simulated netlist and estimates at CM 0.3, 0.6 and 0.9 V.
+     - ``comparator_noise`` prints ``noise_uv_cm_0p3``, ``_0p6``, ``_0p9`` and ``noise_uv``; unit test with
+       the pair widths doubled (FIA part lower by √2).
+   * - R14
+     - The FIA gain at CM 0.3 V differed between +1 and −1 mV (4.90 against 9.34 at tt), each case
+       following a decision of the other sign.
+     - erodes margin (DC linearity, model)
+     - The pair sources floated in reset and kept a memory of the last decision; they are now cleared to
+       vss with the outputs (design notes, Memory of the previous decision).
+     - ``comparator_offset`` bisects the trip point after a high and after a low decision at each CM;
+       project row ``comparator_hysteresis`` (at most 0.1 LSB, every corner).
+   * - R15
+     - No row ran with mismatch.
+     - blocks the specification's matching run
+     - Project rows with five samples at tt, and ``make mc`` with 30 samples.
+     - ``dc_linearity_mismatch`` and ``comparator_offset_change`` in ``signoff run``; ``make mc`` writes
+       ``doc/mc.rst``.
+   * - R16
+     - ``adc_dc`` trusted its valid pulses: a missing pulse repeated the previous code.
+     - erodes margin (bench honesty)
+     - ``adc_dc`` prints ``valid_count``, and its post script fails when it differs from the inputs.
+     - Unit test with a log of seven valid pulses (``tests/cases/adc_dc_seven_valid.log``).

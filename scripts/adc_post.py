@@ -70,8 +70,16 @@ def supplies(text):
             "vref": (environment("SIGNOFF_VREF"), scalar(text, "i_vref_avg"))}
 
 
+def check_pulses(text, expected):
+    """A missed valid pulse would repeat the previous code, so the count must equal the inputs'."""
+    pulses = scalar(text, "valid_count")
+    if abs(pulses - expected) > 0.01:
+        raise LogError(f"{pulses:g} valid pulses for {expected} conversions, so codes and inputs may not pair up")
+
+
 def dc_figures(text):
     inputs, found = series(text, "adc_vin"), codes(text, "adc_code")
+    check_pulses(text, len(inputs))
     figures = linearity.summary(inputs, found)
     figures["power_uw"] = supply.power(supplies(text)) * 1e6
     return figures
@@ -84,9 +92,7 @@ def wake_figures(text):
     line is the reference as well.
     """
     inputs, woken, running = series(text, "adc_vin"), codes(text, "wake_code"), codes(text, "run_code")
-    pulses = scalar(text, "valid_count")
-    if abs(pulses - 2 * len(inputs)) > 0.01:
-        raise LogError(f"{pulses:g} valid pulses for {len(inputs)} inputs, so codes and inputs may not pair up")
+    check_pulses(text, 2 * len(inputs))
     reference = linearity.summary(inputs, running)
     linearity.check_points(inputs, woken)
     slope, intercept = linearity.fit_line(inputs, running)

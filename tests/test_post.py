@@ -154,6 +154,16 @@ class BenchLogs(unittest.TestCase):
             self.assertEqual(figures, {})
             self.assertIn("error:", message)
 
+    def test_dc_pulse_count(self):
+        # A missed eighth pulse repeats the seventh code
+        status, figures, message = self.run_post("dc", "adc_dc_seven_valid.log")
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+        self.assertIn("7 valid pulses for 8 conversions", message)
+        status, _, message = self.run_post("dc", "adc_dc_no_count.log")
+        self.assertEqual(status, 1)
+        self.assertIn("valid_count", message)
+
     def test_missing_corner_voltage_fails(self):
         del os.environ["SIGNOFF_VREF"]
         status, _, message = self.run_post("dc", "adc_dc_run.log")

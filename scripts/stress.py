@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+"""Device voltage stress"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+MOS = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_")
+KIT = "sky130_fd_pr__"
+GROUND = {"0", "gnd"}
+JUNCTION_LIMIT = 0.3
+GATE_ALLOWANCE = 0.1
+
+
+class StressError(ValueError):
+    """A netlist or waveform that cannot be read, or an instance with nothing to judge."""
+
+
+def tokens(line):
+    """Split a SPICE line on blanks, keeping quoted and braced expressions whole."""
+    found, current, depth, quoted = [], "", 0, False
+    for char in line:
+        if char == "'":
+            quoted = not quoted
+        elif not quoted and char == "{":
+            depth += 1
+        elif not quoted and char == "}":
+            depth -= 1
+        if char.isspace() and not quoted and depth == 0:
+            if current:
+                found.append(current)
+            current = ""
+        else:
+            current += char
+    if current:
+        found.append(current)
+    return found
+
+
+def logical_lines(text, title):
+    """Lowercased lines with continuations joined and comments and control blocks dropped."""
+    lines, control = [], False
+    raw = text.splitlines()
+    if title and raw:
+        raw = raw[1:]
+    for line in raw:
+        line = re.split(r"\s[$;]|^[$;]", line)[0].rstrip().lower()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise StressError(f"continuation with nothing to continue: {line!r}")
+            lines[-1] += " " + line[1:]
+            continue
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif not control:
+            lines.append(re.sub(r"\s*=\s*", "=", line.strip()))
+    return lines
+
+
+def read_netlist(texts):
+    """Subcircuits {name: (ports, lines)} and the top-level lines of several files.
+
+    Each entry of texts is (text, has_title). The first line of a deck is its title.
+    """
+    subcircuits, top = {}, []
+    for text, title in texts:
+        current = None
+        for line in logical_lines(text, title):
+            words = tokens(line)
+            if words[0] == ".subckt":
+                if current is not None or len(words) < 2:
+                    raise StressError(f"unexpected subcircuit line: {line!r}")
+                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+                current = (words[1], ports, [])
+            elif words[0] == ".ends":
+                if current is None:
+                    raise StressError(".ends without .subckt")
+                subcircuits[current[0]] = (current[1], current[2])
+                current = None
+            elif current is not None:
+                current[2].append(words)
+            else:
+                top.append(words)
+        if current is not None:
+            raise StressError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def instance(words):
+    """(name, nets, model) of an X line."""
+    positional = []
+    for word in words:
+        if "=" in word or word == "params:":
+            break
+        positional.append(word)
+    if len(positional) < 2:
+        raise StressError(f"instance without a model: {' '.join(words)!r}")
+    return positional[0], positional[1:-1], positional[-1]
+
+
+def resolve(net, prefix, ports):
+    if net in ports:
+        return ports[net]
+    if net in GROUND:
+        return "0"
+    return f"{prefix}.{net}" if prefix else net
+
+
+def descend(subcircuits, lines, path):
+    """Prefix, port map and body of the subcircuit at an instance path such as xhold_0p3.xsampler."""
+    prefix, ports = "", {}
+    for part in path.lower().split("."):
+        matches = [words for words in lines if words[0] == part]
+        if not matches:
+            where = prefix or "the top level"
+            raise StressError(f"no instance {part} in {where}")
+        name, nets, model = instance(matches[0])
+        if model not in subcircuits:
+            raise StressError(f"{name} is an instance of {model}, which no netlist defines")
+        formal, lines = subcircuits[model]
+        if len(formal) != len(nets):
+            raise StressError(f"{name} has {len(nets)} nets, {model} has {len(formal)} ports")
+        ports = {port: resolve(net, prefix, ports) for port, net in zip(formal, nets)}
+        prefix = f"{prefix}.{name}" if prefix else name
+    return prefix, ports, lines
+
+
+def devices(subcircuits, path, top):
+    """Every MOS device under an instance path, as (name, polarity, (d, g, s, b) waveform names)."""
+    found = []
+
+    def walk(prefix, ports, lines):
+        for words in lines:
+            if not words[0].startswith("x"):
+                continue
+            name, nets, model = instance(words)
+            full = f"{prefix}.{name}"
+            polarity = MOS.match(model)
+            if polarity:
+                if len(nets) != 4:
+                    raise StressError(f"{full} has {len(nets)} nets, not d g s b")
+                found.append((full, polarity[1], tuple(resolve(net, prefix, ports) for net in nets)))
+            elif model in subcircuits:
+                formal, body = subcircuits[model]
+                if len(formal) != len(nets):
+                    raise StressError(f"{full} has {len(nets)} nets, {model} has {len(formal)} ports")
+                walk(full, {port: resolve(net, prefix, ports) for port, net in zip(formal, nets)}, body)
+            elif not model.startswith(KIT):
+                raise StressError(f"{full} is an instance of {model}, which no netlist defines")
+
+    walk(*descend(subcircuits, top, path))
+    if not found:
+        raise StressError(f"no MOS device under {path}")
+    return found
+
+
+def read_waves(path):
+    """Time and {node: values} from a wrdata table with one scale column and vector names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise StressError(f"cannot read waveforms: {error}") from None
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 3:
+        raise StressError(f"{path} holds fewer than two time points")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    if names[0] != "time" or len(names) < 2:
+        raise StressError(f"{path} does not start with a time column and vector names")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise StressError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+        for column, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise StressError(f"{path} line {number} holds {field!r}, not a number") from None
+            if not math.isfinite(value):
+                raise StressError(f"{path} line {number} holds {field}")
+            column.append(value)
+    time = columns[0]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise StressError(f"time runs backwards in {path}")
+    return time, dict(zip(names[1:], columns[1:]))
+
+
+def worst(device_list, time, waves):
+    """The largest forward bias, gate voltage and drain-source voltage, each with (value, device, time, what)."""
+    zero = [0.0] * len(time)
+    result = {"forward": None, "gate": None, "drain_source": None}
+
+    def keep(key, value, index, name, what):
+        if result[key] is None or value > result[key][0]:
+            result[key] = (value, name, time[index], what)
+
+    for name, polarity, nets in device_list:
+        missing = [net for net in nets if net != "0" and net not in waves]
+        if missing:
+            raise StressError(f"{name} needs waveforms of {', '.join(missing)}")
+        drain, gate, source, bulk = (zero if net == "0" else waves[net] for net in nets)
+        sign = 1.0 if polarity == "n" else -1.0
+
+        # Find the worst forward bias of each diffusion
+        for label, diffusion in (("drain", drain), ("source", source)):
+            bias = [sign * (b - d) for b, d in zip(bulk, diffusion)]
+            index = max(range(len(bias)), key=bias.__getitem__)
+            keep("forward", bias[index], index, name, f"{label} junction")
+
+        # Take the voltage across the gate as gate to source and gate to drain, both as magnitudes.
+        # Gate to bulk is left out, because an inverted channel shields the oxide from the bulk.
+        for label, end in (("source", source), ("drain", drain)):
+            across = [abs(g - e) for g, e in zip(gate, end)]
+            index = max(range(len(across)), key=across.__getitem__)
+            keep("gate", across[index], index, name, f"gate to {label}")
+
+        # Find the worst drain to source
+        spread = [abs(d - s) for d, s in zip(drain, source)]
+        index = max(range(len(spread)), key=spread.__getitem__)
+        keep("drain_source", spread[index], index, name, "drain to source")
+    return result
+
+
+def supply(waves, node):
+    """vdda from the given node's largest value, or from $SIGNOFF_VDD."""
+    if node:
+        node = node.lower()
+        if node not in waves:
+            raise StressError(f"no waveform of supply node {node}")
+        return max(waves[node]), f"largest value of {node}"
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise StressError("SIGNOFF_VDD is not set and no supply node was named")
+    try:
+        value = float(text)
+    except ValueError:
+        raise StressError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise StressError(f"SIGNOFF_VDD is {text}")
+    return value, "SIGNOFF_VDD"
+
+
+def figures(paths, deck, cells, waves_path, supply_node=None):
+    """Stress figures over every instance path, and the notes that say where each worst was."""
+    texts = [(Path(deck).read_text(), True)] + [(Path(cell).read_text(), False) for cell in cells]
+    subcircuits, top = read_netlist(texts)
+    device_list = []
+    for path in paths:
+        found = devices(subcircuits, path, top)
+        print(f"stress: {len(found)} MOS devices under {path}", flush=True)
+        device_list += found
+    time, waves = read_waves(waves_path)
+    print(f"stress: {len(time)} time points of {len(waves)} nodes", flush=True)
+    vdda, origin = supply(waves, supply_node)
+    found = worst(device_list, time, waves)
+    notes = [f"vdda {vdda:.4g} V from {origin}"]
+    for key, unit, scale in (("forward", "mV", 1000), ("gate", "V", 1), ("drain_source", "V", 1)):
+        value, name, moment, what = found[key]
+        notes.append(f"{what} {value * scale:.4g} {unit} at {name}, {moment * 1e6:.4f} us")
+    forward, gate, drain_source = (found[key][0] for key in ("forward", "gate", "drain_source"))
+    return {
+        "forward_bias_mv": forward * 1000,
+        "gate_v": gate,
+        "drain_source_v": drain_source,
+        "junction_margin_mv": (JUNCTION_LIMIT - forward) * 1000,
+        "gate_margin_mv": (vdda + GATE_ALLOWANCE - gate) * 1000,
+    }, notes
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("paths", nargs="+", metavar="INSTANCE", help="instance path, such as xhold_0p3.xsampler")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--waves", default="stress.txt", help="wrdata table in the run folder")
+    parser.add_argument("--deck", default="run.sp", help="deck in the run folder")
+    parser.add_argument("--cells", nargs="+", default=["cells.spice"], help="cell netlists in the run folder")
+    parser.add_argument("--supply", help="node whose largest value is vdda (default: $SIGNOFF_VDD)")
+    parser.add_argument("--prefix", default="", help="prefix of every figure name")
+    parser.add_argument("--nodes", action="store_true", help="list the nodes that the deck must write, and stop")
+    options = parser.parse_args(arguments)
+    try:
+        folder = Path(options.dir or os.environ["SIGNOFF_DIR"])
+        deck, cells = folder / options.deck, [folder / cell for cell in options.cells]
+        if options.nodes:
+            texts = [(deck.read_text(), True)] + [(cell.read_text(), False) for cell in cells]
+            subcircuits, top = read_netlist(texts)
+            nets = {net for path in options.paths for _, _, nets in devices(subcircuits, path, top) for net in nets}
+            print(" ".join(sorted(nets - {"0"})))
+            return 0
+        values, notes = figures(options.paths, deck, cells, folder / options.waves, options.supply)
+    except KeyError:
+        print("error: stress: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 1
+    except (OSError, StressError) as error:
+        print(f"error: stress: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"stress: {note}")
+    prefix = f"{options.prefix}_" if options.prefix else ""
+    for name, value in values.items():
+        print(f"{prefix}{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

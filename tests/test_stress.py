@@ -1,0 +1,138 @@
+"""Device voltage stress"""
+
+import io
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+from unittest import mock
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import stress  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+BOTH = ["xfirst.xpair", "xsecond.xpair"]
+
+
+def run(paths, waves="stress_waves.txt", cells="stress_cells.spice", folder=CASES, vdd="1.8", extra=()):
+    """Exit code and {figure: value} of one run of the script on the test cases."""
+    arguments = ["--dir", str(folder), "--deck", "stress_deck.sp", "--cells", cells, "--waves", waves,
+                 *extra, *paths]
+    environment = {} if vdd is None else {"SIGNOFF_VDD": vdd}
+    out, err = io.StringIO(), io.StringIO()
+    with mock.patch.dict(os.environ, environment, clear=True), redirect_stdout(out), redirect_stderr(err):
+        code = stress.main(arguments)
+    values = {}
+    for line in out.getvalue().splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return code, values, out.getvalue() + err.getvalue()
+
+
+class KnownAnswers(unittest.TestCase):
+    def test_figures_of_both_instances(self):
+        # PMOS drain 2.05 V over its 1.8 V well, PMOS gate at -0.05 V over a 1.8 V drain
+        code, values, _ = run(BOTH)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["forward_bias_mv"], 250.0, places=6)
+        self.assertAlmostEqual(values["junction_margin_mv"], 50.0, places=6)
+        self.assertAlmostEqual(values["gate_v"], 1.85, places=9)
+        self.assertAlmostEqual(values["gate_margin_mv"], 50.0, places=6)
+        self.assertAlmostEqual(values["drain_source_v"], 1.6, places=9)
+
+    def test_worst_device_first_and_last(self):
+        # The worst junction is in xfirst and the worst gate in xsecond, so each order puts one of them last
+        for paths in (BOTH, BOTH[::-1]):
+            code, values, text = run(paths)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(values["forward_bias_mv"], 250.0, places=6)
+            self.assertAlmostEqual(values["gate_v"], 1.85, places=9)
+            self.assertIn("drain junction 250 mV at xfirst.xpair.xmp, 0.0030 us", text)
+            self.assertIn("gate to drain 1.85 V at xsecond.xpair.xmp, 0.0020 us", text)
+
+    def test_each_instance_alone(self):
+        # xsecond alone has its NMOS source 0.12 V under ground, and xfirst alone a 1.8 V gate
+        code, values, _ = run(["xsecond.xpair"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["forward_bias_mv"], 120.0, places=6)
+        code, values, _ = run(["xfirst.xpair"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["gate_v"], 1.8, places=9)
+        self.assertAlmostEqual(values["gate_margin_mv"], 100.0, places=6)
+        self.assertAlmostEqual(values["drain_source_v"], 1.15, places=9)
+
+    def test_swapped_polarity_changes_the_answer(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name in ("stress_deck.sp", "stress_waves.txt"):
+                shutil.copy(CASES / name, folder)
+            text = (CASES / "stress_cells.spice").read_text()
+            swapped = text.replace("nfet", "tmp").replace("pfet", "nfet").replace("tmp", "pfet")
+            (Path(folder) / "stress_cells.spice").write_text(swapped)
+            code, values, _ = run(BOTH, folder=folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["forward_bias_mv"], 2050.0, places=6)
+
+    def test_supply_from_node_or_environment(self):
+        code, values, text = run(BOTH, vdd="1.62", extra=["--supply", "vdda"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["gate_margin_mv"], 50.0, places=6)
+        self.assertIn("vdda 1.8 V from largest value of vdda", text)
+        code, values, text = run(BOTH, vdd="1.62")
+        self.assertAlmostEqual(values["gate_margin_mv"], -130.0, places=6)
+        self.assertIn("from SIGNOFF_VDD", text)
+
+    def test_prefix(self):
+        code, values, _ = run(BOTH, extra=["--prefix", "comp"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["comp_junction_margin_mv"], 50.0, places=6)
+        self.assertNotIn("junction_margin_mv", values)
+
+
+class BadInput(unittest.TestCase):
+    def assertFails(self, expected, **options):
+        code, values, text = run(options.pop("paths", BOTH), **options)
+        self.assertEqual(code, 1)
+        self.assertEqual(values, {})
+        self.assertIn(expected, text)
+
+    def test_missing_waveform_file(self):
+        self.assertFails("cannot read waveforms", waves="stress_waves_absent.txt")
+
+    def test_garbled_value(self):
+        self.assertFails("line 4 holds '9.00000x0e-01'", waves="stress_waves_garbled.txt")
+
+    def test_short_row(self):
+        self.assertFails("line 5 has 10 fields, not 11", waves="stress_waves_short_row.txt")
+
+    def test_net_without_waveform(self):
+        self.assertFails("xsecond.xpair.mid", waves="stress_waves_no_mid.txt")
+
+    def test_no_devices(self):
+        self.assertFails("no MOS device under xload", paths=["xload"])
+
+    def test_unknown_instance(self):
+        self.assertFails("no instance xthird", paths=["xthird.xpair"])
+
+    def test_missing_cell_netlist(self):
+        self.assertFails("which no netlist defines", cells="stress_deck.sp")
+
+    def test_no_supply(self):
+        self.assertFails("SIGNOFF_VDD is not set", vdd=None)
+
+    def test_unterminated_subcircuit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name in ("stress_deck.sp", "stress_waves.txt"):
+                shutil.copy(CASES / name, folder)
+            text = (CASES / "stress_cells.spice").read_text().replace(".ends", "")
+            (Path(folder) / "stress_cells.spice").write_text(text)
+            self.assertFails("has no .ends", folder=folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

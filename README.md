@@ -20,33 +20,49 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` on this revision, on the schematic (no block
-is drawn yet), without mismatch. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and
-ff_hot (1.98 V, 85 C, passives low).
+Every figure below comes from `signoff run signoff/amesar.toml` on this revision unless the row names another
+run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
+blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
+(1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | 4.09 ns | 7.02 ns | 2.96 ns |
-| Decision time ratio over CM | ≤ 3 | 1.04 | 1.05 | 1.04 |
-| DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | 0.40 LSB | 0.31 LSB | 0.39 LSB |
-| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | 0.40 LSB | 0.31 LSB | 0.39 LSB |
-| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | 0.14 nA | 0.11 nA | 1.14 nA |
-| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | 0.79 µW | | |
-| Offset, untrimmed (no mismatch) | reported | 0 LSB | 0 LSB | 0 LSB |
-| Gain error, untrimmed | reported | +1.28 % | +1.07 % | +1.69 % |
-| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | 251 µV | 484 µV | 217 µV |
-| Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | 354 fJ | | |
-| SNDR near Nyquist, model | ≥ 56 dB | not built | | |
-| Model against transistors | ≤ 1 LSB | not built | | |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | extracted | 7.83 ns | 17.58 ns | 4.73 ns |
+| Decision time ratio over CM | ≤ 3 | extracted | 1.08 | 1.18 | 1.05 |
+| Comparator alone, decision time at 1 mV, CM 0.3 and 0.9 V (`signoff run signoff/comparator.toml`) | ≤ 20 ns | extracted | 7.78 ns | 17.68 ns | 4.66 ns |
+| FIA gain at the latch clock, CM 0.3 to 0.9 V (project) | ≥ 4 | extracted | 9.65 | 5.32 | 11.40 |
+| Comparator hysteresis (project) | ≤ 0.1 LSB | extracted | 0 LSB | 0.002 LSB | 0.002 LSB |
+| Comparator offset change over CM, 5 mismatch samples (project) | ≤ 1 mV (tt) | extracted | 1.79 mV, pending | | |
+| DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.40 LSB | 0.46 LSB | 0.58 LSB |
+| DC line error, 5 mismatch samples (project) | ≤ 1 LSB (tt) | converter | 0.49 LSB | | |
+| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.40 LSB | 0.46 LSB | 0.58 LSB |
+| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | converter | 0.16 nA | 0.13 nA | 0.50 nA |
+| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | converter | 1.67 µW | | |
+| Offset, untrimmed (no mismatch) | reported | converter | −0.25 LSB | −0.125 LSB | −0.125 LSB |
+| Gain error, untrimmed | reported | converter | +1.62 % | +1.29 % | +2.10 % |
+| Junction forward bias margin to 0.3 V, comparator (project) | ≥ 0 mV | extracted | 75.6 mV | 26.4 mV | 55.3 mV |
+| Gate voltage margin to vdda + 0.1 V, comparator (project) | ≥ 0 mV | extracted | −144 mV | −160 mV | −115 mV, pending |
+| Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.1, 12.5 mV | 41.5, 12.4 mV | 72.6, 15.3 mV |
+| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 212 µV | 240 µV | 233 µV |
+| Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 1220 fJ | | |
+| SNDR near Nyquist, model | ≥ 56 dB | model | not built | | |
+| Model against transistors | ≤ 1 LSB | model | not built | | |
 
 The DC line error at tt equals the quantization floor of the eight inputs (0.405 LSB, printed by the bench as
-`floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. Rows that are not
-met or not built yet, with their reasons, are listed in `signoff/pending`.
+`floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. With 30 mismatch
+samples at tt (`make mc`, `doc/mc.rst`), the comparator offset has a sigma of 2.1 LSB, its change over CM a
+mean of 0.76 mV with 8 of 30 samples above 1 mV, and the DC line error is at most 0.49 LSB. At the skewed
+corners and the crossings of supply and temperature (`make corners`, `doc/corners.rst`) every converter and
+comparator row holds; the sampler's junction and gate margins miss at some of them. Rows that are not met or
+not built yet, with their reasons, are listed in `signoff/pending`.
+
+![Comparator layout](doc/comparator_layout.png)
 
 ## Requirements
 
 The project is built and judged on a machine with the SKY130A PDK under `$PDK_ROOT` and these tools on the
-path: xschem, ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng`), Icarus
+path: xschem, Magic, KLayout, ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng`), Icarus
 Verilog 13, Python 3 and GNU make.
 
 The sign-off command, `signoff`, is a tool that the project needs. It runs the benches at every corner, holds
@@ -72,6 +88,11 @@ configuration in `signoff/`. CI runs `bash .ci/run`, which checks the tools and 
 | `make comp` | the comparator alone at tt, +1 mV at CM 0.9 V |
 | `make adc` | the whole converter on eight DC inputs at tt |
 | `make sampler` | the sampler bench at tt |
+| `make layout` | draws the comparator in Magic (`layout/comparator.tcl`) into `build/layout/comparator.gds` |
+| `make pex` | matches and extracts the drawn comparator (`signoff extract`) into `build/extracted/` |
+| `make layout-png` | renders `doc/comparator_layout.png` from the GDS (`layout/render.py`) |
+| `make mc` | 30 mismatch samples of `comparator_offset` and `adc_dc` at tt, summarised in `doc/mc.rst` (outside CI) |
+| `make corners` | each block's shortest bench and `adc_dc` at sf, fs and the crossings, summarised in `doc/corners.rst` (outside CI) |
 | `make unit`, `make logic-test` | the post-script and logic tests |
 
 To run one bench at one corner while designing, use `signoff sim signoff/amesar.toml BENCH --corner tt`.
@@ -81,7 +102,7 @@ To run one bench at one corner while designing, use `signoff sim signoff/amesar.
 | Pin | Direction | Function |
 |---|---|---|
 | vinp, vinn | analog in | differential input, each pin 0.3 to 1.5 V |
-| vref | analog in | 1.2 V reference for the DAC drivers and the FIA output reset |
+| vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
 | vdda, vddd, vss | supply | analog supply, logic supply, common ground |
 | clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
 | rst_n | in | asynchronous reset, active low |
@@ -107,11 +128,11 @@ lasted, and cycle 0 follows. Reset waits in the same wake state.
 
 | Block | File | Design |
 |---|---|---|
-| Sampler | `analog/sampler.sch` | bootstrapped 4/0.15 NMOS beside a 4/1 LVT PMOS, opening about 17 to 58 ns after `sample` falls |
+| Sampler | `analog/sampler.sch` | bootstrapped 4/0.15 NMOS beside a 4/1 LVT PMOS, opening about 15 to 60 ns after `sample` falls; the boost PMOS devices sit in a well switched between vdda and the boosted node |
 | DAC | `analog/dac.sch` | 512 units of 2 × 2 µm cap_mim_m3_1, weights 256 to 1 and a dummy at vref, inverter drivers on vref. Generated by `analog/dac_sch.py` |
-| FIA | `analog/fia.sch` | inverter pair (LVT NMOS 3.5/0.5, HVT PMOS 3/0.5) on a floating 150 fF reservoir, outputs reset to vref |
-| Latch | `analog/latch.sch` | StrongARM with an NMOS input pair, buffered outputs, NAND SR latch and a `done` flag |
-| Comparator | `analog/comparator.spice` | FIA, latch, delayed latch clock, and the quench that opens the FIA tail once the latch has decided |
+| FIA | `analog/fia.sch` | inverter pair (LVT NMOS 3.5/0.5, PMOS 3/0.5) on a floating 150 fF reservoir charged to vdda; outputs cleared to vss in reset and started near 0.9 V by sharing with 64 fF capacitors precharged to vref |
+| Latch | `analog/latch.sch` | StrongARM with an LVT NMOS input pair, buffered outputs, NAND SR latch and a `done` flag |
+| Comparator | `analog/comparator.spice`, `layout/comparator.tcl` | FIA, latch, delayed latch clock, and the quench that opens the FIA tail once the latch has decided; drawn in Magic Tcl as one cell with a common-centroid ABBA input pair with dummies, and signed off on its extraction |
 | Converter | `analog/amesar.spice` | two samplers, two DACs, the comparator and the estimated wire loads |
 | SAR logic | `rtl/sar_logic.sv` | synchronous logic for sky130_fd_sc_hd, `comp_clk` and the gated logic clock from `dlclkp` cells |
 
