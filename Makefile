@@ -77,8 +77,8 @@ corners: all
 	python3 scripts/sim_summary.py corners build/signoff/corners --config signoff/corners/amesar_corners.toml --corners $(CORNERS) \
 		--log build/signoff/corners.log --command "$(CORNERS_COMMAND)" --document doc/corners.rst
 
-# Run the post-script tests
-unit:
+# Run the post-script tests; the noise estimate's test simulates the comparator's netlist
+unit: netlist
 	python3 tests/run_unit.py
 
 # Judge every configuration
