@@ -26,6 +26,7 @@ vinn vinn_source 0 pwl(0 {0.9-vd1/2}
 vpd pd 0 0
 
 .control
+set num_threads=1
 save vddd vdda#branch vref#branch valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + xamesar.top_p xamesar.top_n
 echo "adc_dc: eight conversions"

@@ -12,6 +12,7 @@ rpd pd_source pd 50
 cw_pd pd 0 20f
 
 .control
+set num_threads=1
 save vdda#branch vref#branch sample comp_clk
 echo "adc_pd: power-down from cycle 2, currents averaged from 10 to 20 us"
 tran 1n 20u 0 5n

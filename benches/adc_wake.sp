@@ -43,6 +43,7 @@ rpd pd_source pd 50
 cw_pd pd 0 20f
 
 .control
+set num_threads=1
 save vddd vdda valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + xamesar.top_p xamesar.top_n
 echo "adc_wake: two power-down entries, then eight wake and continuous conversions"

@@ -11,6 +11,7 @@ Vsample sample_src 0 pwl(0 {vdd} 0.55u {vdd} 0.551u 0)
 Vclk clk_src 0 pwl(0 0 0.7u 0 0.701u {vdd} 1.011u {vdd} 1.012u 0)
 
 .control
+set num_threads=1
 echo "comp: one decision, +1 mV at CM 0.9 V"
 tran 0.1n 1.1u 0 1n
 let half = v(vdda_comp)[0] / 2
