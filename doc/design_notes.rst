@@ -232,6 +232,9 @@ Bench and script faults
   delay of 0. The decks use ``gt`` and 1 ps.
 - Icarus returned 5 for ``$countones`` of an all-zero expression in the logic testbench. The testbench
   counts bits with a function of its own.
+- ``adc_dc``, ``adc_wake``, ``adc_pd`` and ``comp`` lacked ``set num_threads=1``, so ngspice ran them on
+  several threads. Timed six decks at a time, ``adc_wake`` at ss_cold used 623 s of CPU in 345 s of wall
+  time. They now run on one thread; alone, ``adc_wake`` at ss_cold takes 278 s of CPU and ``adc_dc`` 130 s.
 - Once the comparator's rows ran on its extraction, the planted fault that wired the latch clock to
   ``delay2`` in ``analog/comparator.spice`` was no longer caught: it changed only the schematic, which the
   rows no longer simulate. The planted fault now enters the latch-clock delay capacitors as 3 × 20 µm in

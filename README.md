@@ -142,9 +142,10 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone with an empty HOME, took 274 s of wall time and 1170 s of CPU
-time (user and system) on 8 cores at commit 3b1e488, against the 30-minute budget. Its
-`signoff run signoff/amesar.toml`, with the planted comparator fault, took 202 s of wall time and 888 s of CPU
-time when run alone. Run alone at ss_cold in one ngspice thread, the `adc_dc` deck
-took 58 s of CPU time (55.6 s user, 2.2 s system) and the `adc_wake` deck 134 s (128.3 s user, 5.4 s system),
-both under the 5 CPU-minute budget for a long deck.
+A whole CI run, `bash .ci/run` on a fresh clone with an empty HOME, took 665 s of wall time and 4583 s of CPU
+time (4538 s user, 45 s system) on 8 cores at commit 90141b6, against the 30-minute budget; most of it is
+`signoff run signoff/amesar.toml` (591 s for its rows, 53 s for its planted fault). Run alone in one ngspice
+thread, the longest deck, `adc_wake` at ss_cold, took 278 s of CPU time (274.1 s user, 4.2 s system), under
+the 5 CPU-minute budget for a long deck; `adc_dc` at ss_cold took 130 s, and `comparator_offset` at ss_cold
+249 s, timed beside five other decks. `make mc` (6 jobs) and `make corners` (2 jobs) run outside CI; side by
+side they took about 40 and 20 minutes.
