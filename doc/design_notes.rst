@@ -34,7 +34,7 @@ Hold-step nonlinearity of the transmission gate
 Uncharged bootstrap capacitor after reset and long power-down
    The bootstrap capacitor charges only while the sampler is open. After reset, or after a power-down long
    enough for the capacitor to leak away (about 20 to 30 mV per ms at ff_hot), the switch gate sits near
-   vdda − |Vtp| and R_on reaches 593 kΩ near a 0.66 V pin at ss_cold. The logic now opens the sampler for
+   vdda − ``|Vtp|`` and R_on reaches 593 kΩ near a 0.66 V pin at ss_cold. The logic now opens the sampler for
    the wake cycle, and reset waits in that state, so the capacitor is charged before every cycle 0.
 
 Bootstrap sequencing
