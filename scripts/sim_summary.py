@@ -143,17 +143,16 @@ def mc_document(out, config, command, when):
             codes = " ".join(str(int(found[f"adc_code_{k}"])) for k in range(1, 9) if f"adc_code_{k}" in found)
             failing.append([index, "adc_dc", f"line_error_lsb {number(value)}, valid_count {number(found.get('valid_count'))}, codes {codes or 'none'}"])
 
-    statistics_rows = []
-    for cm in CM_NAMES:
-        values = [found[f"offset_mv_cm_{cm}"] for found in offsets.values() if f"offset_mv_cm_{cm}" in found]
-        statistics_rows.append([f"offset at CM {cm.replace('p', '.')} V", len(values),
-                                number(statistics.fmean(values)) if values else "no value",
-                                number(sigma(values)) if values else "no value",
-                                number(sigma(values) / LSB_MV) if values else "no value"])
-    for name in ("offset_change_mv", "hysteresis_lsb"):
+    def statistics_row(title, name, in_lsb):
         values = [found[name] for found in offsets.values() if name in found]
-        statistics_rows.append([name, len(values), number(statistics.fmean(values)) if values else "no value",
-                                number(sigma(values)) if values else "no value", ""])
+        if not values:
+            return [title, 0, "no value", "no value", "no value" if in_lsb else ""]
+        return [title, len(values), number(statistics.fmean(values)), number(sigma(values)),
+                number(sigma(values) / LSB_MV) if in_lsb else ""]
+
+    statistics_rows = [statistics_row(f"offset at CM {cm.replace('p', '.')} V", f"offset_mv_cm_{cm}", True)
+                       for cm in CM_NAMES]
+    statistics_rows += [statistics_row(name, name, False) for name in ("offset_change_mv", "hysteresis_lsb")]
     line_values = {index: found["line_error_lsb"] for index, found in lines.items() if "line_error_lsb" in found}
     worst_index = max(line_values, key=line_values.get) if line_values else None
 

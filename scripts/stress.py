@@ -247,10 +247,14 @@ def supply(waves, node):
     return value, "SIGNOFF_VDD"
 
 
+def load_netlist(deck, cells):
+    """Subcircuits and top-level lines of a deck, whose first line is its title, and its cell netlists."""
+    return read_netlist([(Path(deck).read_text(), True)] + [(Path(cell).read_text(), False) for cell in cells])
+
+
 def figures(paths, deck, cells, waves_path, supply_node=None):
     """Stress figures over every instance path, and the notes that say where each worst was."""
-    texts = [(Path(deck).read_text(), True)] + [(Path(cell).read_text(), False) for cell in cells]
-    subcircuits, top = read_netlist(texts)
+    subcircuits, top = load_netlist(deck, cells)
     device_list = []
     for path in paths:
         found = devices(subcircuits, path, top)
@@ -289,8 +293,7 @@ def main(arguments=None):
         folder = Path(options.dir or os.environ["SIGNOFF_DIR"])
         deck, cells = folder / options.deck, [folder / cell for cell in options.cells]
         if options.nodes:
-            texts = [(deck.read_text(), True)] + [(cell.read_text(), False) for cell in cells]
-            subcircuits, top = read_netlist(texts)
+            subcircuits, top = load_netlist(deck, cells)
             nets = {net for path in options.paths for _, _, nets in devices(subcircuits, path, top) for net in nets}
             print(" ".join(sorted(nets - {"0"})))
             return 0
