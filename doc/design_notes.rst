@@ -160,8 +160,9 @@ FIA gain lost to drawn output wiring
    3.8 at ss_cold, under the budget of 4 (``comparator`` bench, ``fia_gain``, the slope between +1 and
    −1 mV). The MIM loads are now 3 × 2 µm (about 13 fF), so the total stays near 30 fF, above the 20 fF that
    the output CM needs. The extracted gain is at least 4.4 and the decision time at most 15.5 ns at
-   ss_cold. A 2 × 2 µm load broke the MIM spacing rule against the vss strap under it, so the load keeps
-   its 3 µm width and moves down to keep its bottom plate on that strap.
+   ss_cold. A 2 × 2 µm load broke the MIM spacing rule against the vss strap under it, and a 3 × 1.5 µm load
+   came out of the kit's generator as 3 × 2 µm, which LVS refused against the schematic. The load is now
+   3 × 2 µm in both, keeps its 3 µm width, and moves down to keep its bottom plate on that strap.
 
 FIA gain at slow, cold, low-supply with low passives
    ``make corners`` read a drawn FIA gain of 3.48 at CM 0.3 V at ss, 0 C, 1.62 V with low passives, where
@@ -235,6 +236,11 @@ Bench and script faults
 - ``adc_dc``, ``adc_wake``, ``adc_pd`` and ``comp`` lacked ``set num_threads=1``, so ngspice ran them on
   several threads. Timed six decks at a time, ``adc_wake`` at ss_cold used 623 s of CPU in 345 s of wall
   time. They now run on one thread; alone, ``adc_wake`` at ss_cold takes 278 s of CPU and ``adc_dc`` 130 s.
+- The unit tests ran before anything was netlisted, and the noise estimate's test simulates the
+  comparator's netlist, so the first CI run on a fresh clone failed on a missing ``build/netlist``. The
+  ``unit`` target now depends on ``netlist``.
+- The mismatch and corner summaries first said the runs were on the schematic, while the comparator ran on
+  its extraction. They now name the netlists that the run folder holds.
 - Once the comparator's rows ran on its extraction, the planted fault that wired the latch clock to
   ``delay2`` in ``analog/comparator.spice`` was no longer caught: it changed only the schematic, which the
   rows no longer simulate. The planted fault now enters the latch-clock delay capacitors as 3 × 20 µm in
