@@ -8,9 +8,9 @@ SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS)) build/netlist/comparator.spice
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout pex layout-png comp adc sampler corners mc unit signoff test clean
+.PHONY: all netlist layout pex layout-png comp adc sampler model sndr datasheet corners mc unit signoff test clean
 
-all: netlist rtl layout
+all: netlist rtl layout build/model/tb_convert.vvp
 
 # Netlist every leaf schematic as a subcircuit
 netlist: $(NETLISTS)
@@ -45,6 +45,7 @@ doc/comparator_layout.png: build/layout/comparator.gds layout/render.py
 	$${PYTHON_EXE:-python3} layout/render.py $< $@
 
 include rtl/Makefile.inc
+include flow/Makefile.inc
 
 # Run the comparator alone at typical, 1 mV, CM 0.9 V
 comp: netlist
@@ -57,6 +58,26 @@ adc: all
 # Run the sampler bench at typical
 sampler: netlist
 	signoff sim $(MAIN) sampler --corner tt
+
+# Compile the real-number model with the unchanged SAR logic around it, and compare it with the
+# transistors on the eight DC inputs at typical
+MODEL_SOURCES := model/tb_convert.sv model/amesar_model.sv rtl/sar_logic.sv
+
+build/model/tb_convert.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s tb_convert -o $@ $(MODEL_SOURCES) \
+		-l $(SC_HD_VERILOG)/primitives.v -l $(SC_HD_VERILOG)/sky130_fd_sc_hd.v
+
+model: all
+	signoff sim $(MAIN) model_agreement --corner tt
+
+# Convert the near-Nyquist sine on the model at typical
+sndr: all
+	signoff sim $(MAIN) sndr --corner tt
+
+# Write the datasheet and its plots from the last signoff run of the converter
+datasheet: layout-png
+	python3 scripts/datasheet.py build/signoff/amesar --document doc/datasheet.md --plots doc
 
 # Run 30 mismatch samples of the comparator offset and the DC line at typical, and record them in doc/mc.rst
 # The summary is written even when samples fail, since the failures are part of the record.
@@ -85,7 +106,7 @@ unit: netlist
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit logic-test signoff
+test: unit logic-test signoff datasheet
 
 clean:
 	rm -rf build spec

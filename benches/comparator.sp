@@ -102,6 +102,7 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
   let fia_gain = abs(diff_at) / 1e-3
   meas tran top_at find top at=$&probe
   meas tran bot_at find bot at=$&probe
+  let reservoir_at_latch = top_at - bot_at
   meas tran top_max max top from=$&t_clk to=$&window_end
   meas tran bot_min min bot from=$&t_clk to=$&window_end
   meas tran vgs_max max pair_vgs from=$&t_clk to=$&window_end
@@ -109,6 +110,8 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
   meas tran tail_vgs_max max tail_vgs from=$&t_clk to=$&window_end
   meas tran tail_vds_max max tail_vds from=$&t_clk to=$&window_end
   meas tran reservoir_quench find reservoir at=$&quench
+  let share_end = t_clk + 2e-9
+  meas tran reservoir_start find reservoir at=$&share_end
   let idle_from = stop - 60e-9
   let idle_to = stop - 10e-9
   meas tran idle_vdda avg i(vcomp) from=$&idle_from to=$&idle_to
@@ -127,6 +130,8 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
   echo "tail_vgs_max_$case = $&tail_vgs_max"
   echo "tail_vds_max_$case = $&tail_vds_max"
   echo "reservoir_at_quench_$case = $&reservoir_quench"
+  echo "reservoir_after_share_$case = $&reservoir_start"
+  echo "reservoir_at_latch_$case = $&reservoir_at_latch"
   echo "energy_fj_$case = $&energy"
   if k < 11
     echo "fia_gain_$case = $&fia_gain"

@@ -250,3 +250,20 @@ Bench and script faults
   runs failed to converge, which is no catch.
 - The comparator bench first raised the comparator clock 50 ns after the sampler opened, which is before
   the bootstrapped switch opens at ss_cold (58 ns). The clock now follows 150 ns after.
+- The noise estimate read the end of a decision from ``outp`` rising and the FIA gain from the +1 mV
+  decision alone. With mismatch, an offset of a few millivolts kept the second decision's sign, ``outp``
+  never rose, and the first SNDR run with five samples at tt failed in every sample. The gain is now the
+  slope between the −1 and +1 mV decisions, and the decision ends when the latch's ``done`` flag rises.
+- signoff sets no ``SIGNOFF_SEED`` for a run without mismatch, so the first ``model_agreement`` run stopped
+  before any simulation. The model then draws its comparator noise from seed 1.
+
+Model
+-----
+
+- Icarus 13 has no associative arrays and passes no unpacked array to a function, so the model keeps its
+  tables as two-dimensional arrays indexed by quantity.
+- One record of an ideal 10-bit quantizer at −0.5 dBFS in bin 509 of 1024 reads 61.1 to 61.7 dB,
+  depending on the sine's phase. The spectrum script's known-answer test holds the mean over eight
+  phases to 61.4 to 62 dB and each phase to 60.9 to 62 dB.
+- The comparator deck of the parameter script first ran with a relative tolerance of 1e-5 and took 142 s
+  of CPU at tt. At 1e-4 it gave the same trip points and decision times within 0.02 ns in 75 s.

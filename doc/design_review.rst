@@ -55,7 +55,9 @@ Findings of the first review
        10 LSB at ±1.1 V). The hold step is a gain term of 1.4 to 2 LSB.
      - blocks model agreement
      - Model weights from a simulation of the whole top-plate network, and the hold step applied.
-     - Comes with the model (``model_agreement``); pending.
+     - ``model_agreement`` prints the model's and the transistors' code of each input at every corner.
+       ``tests/test_model_bench.py`` runs the model at tt with the top-plate load ratio set to zero, and its
+       codes miss the transistors' by 8 LSB.
    * - R7
      - Parking the bottom plates at VSS with the sampler closed kicks a top plate 1.18 V past the input.
      - erodes margin

@@ -100,7 +100,8 @@ def figures_for(densities, gains):
     for cm, density, gain in zip(comparator_noise.COMMON_MODES, densities, gains):
         tag = comparator_noise.label(cm)
         values |= {f"t_fia_{tag}": 10e-9, f"t_latch_{tag}": 12e-9, f"t_end_{tag}": 12.5e-9,
-                   f"fia_diff_at_{tag}": gain * comparator_noise.STEP}
+                   f"fia_diff_at_{tag}": gain * comparator_noise.STEP + 0.004,
+                   f"fia_diff_first_{tag}": -gain * comparator_noise.STEP + 0.004}
         noise |= {f"fia_density_{tag}": density, f"latch_density_{tag}": 1e-15,
                   f"fia_density_hz_{tag}": 1e8, f"latch_density_hz_{tag}": 1e8}
     return values, noise
@@ -121,6 +122,14 @@ class Estimate(unittest.TestCase):
             values, noise = figures_for(densities, [10] * 3)
             figures = comparator_noise.estimate(values, noise, comparator_noise.COMMON_MODES)
             self.assertAlmostEqual(figures["noise_uv"], math.hypot(math.sqrt(9e-16 / 4e-9) * 1e6, 100), places=2)
+
+    def test_offset_leaves_the_gain(self):
+        # An offset shifts both decisions' FIA outputs alike, so the slope is still 10
+        values, noise = figures_for([4e-16] * 3, [10] * 3)
+        values["fia_diff_at_cm_0p3"] -= 0.05
+        values["fia_diff_first_cm_0p3"] -= 0.05
+        figures = comparator_noise.estimate(values, noise, comparator_noise.COMMON_MODES)
+        self.assertAlmostEqual(figures["fia_gain_cm_0p3"], 10.0, places=6)
 
     def test_wrong_gain_sign_fails(self):
         values, noise = figures_for([4e-16] * 3, [10, -10, 10])

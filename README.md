@@ -63,7 +63,8 @@ not built yet, with their reasons, are listed in `signoff/pending`.
 
 The project is built and judged on a machine with the SKY130A PDK under `$PDK_ROOT` and these tools on the
 path: xschem, Magic, KLayout, ngspice 45 with its XSPICE code models and the Icarus co-simulation library (`ivlng`), Icarus
-Verilog 13, Python 3 and GNU make.
+Verilog 13, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, and GNU make.
+The datasheet generator also needs matplotlib, which `.ci/run` installs from PyPI when it is missing.
 
 The sign-off command, `signoff`, is a tool that the project needs. It runs the benches at every corner, holds
 each figure to the specification and plants the listed faults. Its last line is the verdict, and only
@@ -93,7 +94,11 @@ configuration in `signoff/`. CI runs `bash .ci/run`, which checks the tools and 
 | `make layout-png` | renders `doc/comparator_layout.png` from the GDS (`layout/render.py`) |
 | `make mc` | 30 mismatch samples of `comparator_offset` and `adc_dc` at tt, summarised in `doc/mc.rst` (outside CI) |
 | `make corners` | each block's shortest bench and `adc_dc` at sf, fs and the crossings, summarised in `doc/corners.rst` (outside CI) |
-| `make unit`, `make logic-test` | the post-script and logic tests |
+| `make model` | compiles the real-number model with the SAR logic and compares it with the transistors at tt (`model_agreement`) |
+| `make sndr` | converts the near-Nyquist sine on the model at tt |
+| `make flow` | takes `rtl/sar_logic.sv` through the stock OpenROAD flow on sky130hd (`flow/run.sh`) and prints its violations and slack |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run signoff/amesar.toml` (`scripts/datasheet.py`) |
+| `make unit`, `make logic-test` | the post-script, model and logic tests |
 
 To run one bench at one corner while designing, use `signoff sim signoff/amesar.toml BENCH --corner tt`.
 
@@ -122,7 +127,8 @@ While `pd` is high, `comp_clk` stays low, the sampler tracks, every bottom plate
 clock is gated. A power-down seen before the last edge of a conversion discards it. A power-down first seen on
 the edge that ends cycle 15 still delivers that result. The cycle in which `pd` is first seen low is the wake
 cycle. The sampler is open during it, so that its bootstrap capacitor is charged again however long power-down
-lasted, and cycle 0 follows. Reset waits in the same wake state.
+lasted, and cycle 0 follows. Reset waits in the same wake state. A reset asserted while `comp_clk` is high
+ends that pulse only when `clk` rises, because the clock gate holds its enable while `clk` is low.
 
 ## Design
 
@@ -134,7 +140,8 @@ lasted, and cycle 0 follows. Reset waits in the same wake state.
 | Latch | `analog/latch.sch` | StrongARM with an LVT NMOS input pair, buffered outputs, NAND SR latch and a `done` flag |
 | Comparator | `analog/comparator.spice`, `layout/comparator.tcl` | FIA, latch, delayed latch clock, and the quench that opens the FIA tail once the latch has decided; drawn in Magic Tcl as one cell with a common-centroid ABBA input pair with dummies, and signed off on its extraction |
 | Converter | `analog/amesar.spice` | two samplers, two DACs, the comparator and the estimated wire loads |
-| SAR logic | `rtl/sar_logic.sv` | synchronous logic for sky130_fd_sc_hd, `comp_clk` and the gated logic clock from `dlclkp` cells |
+| SAR logic | `rtl/sar_logic.sv`, `flow/` | synchronous logic for sky130_fd_sc_hd, `comp_clk` and the gated logic clock from `dlclkp` cells, placed and routed by the stock flow at its slow and fast corners with a 5 % derate |
+| Model | `model/amesar_model.sv`, `scripts/model_params.py` | real-number model of the analog part with the ports of `analog/amesar.spice`, whose parameters come from block simulations at the corner and sample of the run |
 
 The converter benches run the SAR logic inside ngspice through `d_cosim` and Icarus. The design review of the
 plan is kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in
