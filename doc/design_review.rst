@@ -197,3 +197,58 @@ benches. Each finding is repaired in the design or held by a row, and the run th
      - erodes margin (bench honesty)
      - ``adc_dc`` prints ``valid_count``, and its post script fails when it differs from the inputs.
      - Unit test with a log of seven valid pulses (``tests/cases/adc_dc_seven_valid.log``).
+
+Review of the model, the logic bench and the flow
+-------------------------------------------------
+
+The model, its parameter script, the model benches, the logic bench and the flow were read file by file
+and run at tt, and the SNDR bench with five mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With mismatch, the noise estimate took the FIA gain from the +1 mV decision alone and the end of the
+       decision from ``outp`` rising. An offset of a few millivolts kept the decision's sign, and the SNDR
+       bench failed in all five samples at tt.
+     - blocks the SNDR row
+     - The gain is the slope between the −1 and +1 mV decisions, and the decision ends on the latch's
+       ``done`` flag.
+     - ``sndr`` with five samples at every corner; unit test ``test_offset_leaves_the_gain``.
+   * - M2
+     - signoff sets no seed for a run without mismatch, so ``model_agreement`` stopped before simulating.
+     - blocks model agreement
+     - The parameter file records that no mismatch was drawn, and the model draws its noise from seed 1.
+     - ``model_agreement`` at every corner.
+   * - M3
+     - The parameter script draws mismatch for its own instances, so a seed gives the model other device
+       values than ``adc_dc`` draws with the same seed. Model and transistors can only be compared without
+       mismatch.
+     - erodes margin (model agreement with mismatch)
+     - ``model_agreement`` runs without mismatch, as its locked row does. The SNDR row uses the mismatch
+       that the block simulations draw.
+     - ``model_agreement`` at every corner.
+   * - M4
+     - A reset asserted while ``comp_clk`` is high ends that pulse only on the next rising ``clk``, because
+       the clock gate holds its enable while ``clk`` is low.
+     - documentation
+     - The README's Operation section states it.
+     - ``tb_sar_logic`` reset in cycle 9 checks ``comp_clk`` from the next half cycle on.
+   * - M5
+     - The flow's ``check_setup`` lists the ``comp_clk`` output as unconstrained, because the port carries
+       only the generated clock.
+     - erodes margin (a timing check of the SDC would flag it)
+     - None. The generated clock on the port times every path that ends at the comparator.
+     - ``flow`` bench prints violations and slack at the slow and fast corners.
+   * - M6
+     - The parameter script takes about 100 s of CPU at tt, most of it in the comparator's bisection (eight
+       halvings of ±24 mV), and runs for each of 15 SNDR samples and for the DAC fault's reruns.
+     - erodes margin (CI time)
+     - Relative tolerance 1e-4 in that deck (142 s to 75 s with the same trip points).
+     - Wall time of a whole CI run, recorded in the README.
