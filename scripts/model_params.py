@@ -36,7 +36,6 @@ DAC_WIDTH = 200e-9
 PERIOD = 625e-9
 FIRST_RISE = 462.5e-9
 HIGH = 312e-9
-TRACK_COMPARATOR = 150e-9
 BRACKET = 24e-3
 HALVINGS = 8
 LEAD = 40e-3
@@ -274,7 +273,6 @@ def comparator_deck(header, netlist):
     slots = comparator_slots()
     count = len(slots)
     stop = slot_rise(count - 1) + HIGH + 2e-9
-    sample = [(0, "{vdd}"), (300e-9, "{vdd}"), (301e-9, 0)]
     clock = [(0, 0)]
     inp, inn = [(0, f"{{{slots[0]}+s0/2}}")], [(0, f"{{{slots[0]}-s0/2}}")]
     for slot in range(count):
@@ -282,8 +280,6 @@ def comparator_deck(header, netlist):
         fall = rise + 1e-9 + HIGH
         clock += [(rise, 0), (rise + 1e-9, "{vdd}"), (fall, "{vdd}"), (fall + 1e-9, 0)]
         if slot + 1 < count:
-            sample += [(fall + 1e-9, 0), (fall + 2e-9, "{vdd}"), (fall + 1e-9 + TRACK_COMPARATOR, "{vdd}"),
-                       (fall + 2e-9 + TRACK_COMPARATOR, 0)]
             cm, following = slots[slot], slots[slot + 1]
             inp += [(fall + 1e-9, f"{{{cm}+s{slot}/2}}"), (fall + 6e-9, f"{{{following}+s{slot + 1}/2}}")]
             inn += [(fall + 1e-9, f"{{{cm}-s{slot}/2}}"), (fall + 6e-9, f"{{{following}-s{slot + 1}/2}}")]
@@ -292,11 +288,13 @@ def comparator_deck(header, netlist):
               "", "* Inputs through 1 kOhm per side, clocks through 50 Ohm",
               ".param " + " ".join(f"s{slot}=0" for slot in range(count)),
               "Vinp inp_src 0 " + "\n".join(pwl(inp)), "Vinn inn_src 0 " + "\n".join(pwl(inn)),
-              "Vsample sample_src 0 " + "\n".join(pwl(sample)), "Vclk clk_src 0 " + "\n".join(pwl(clock)),
-              "Rinp inp_src inp 1k", "Rinn inn_src inn 1k", "Rsample sample_src sample 50", "Rclk clk_src clk 50",
-              "", "* Samplers with the DAC arrays as top-plate loads, every bottom plate at vref",
-              "xsample_p inp top_p sample vdda 0 sampler", "xsample_n inn top_n sample vdda 0 sampler",
-              "xdac_p top_p 0 0 0 0 0 0 0 0 0 vref 0 dac", "xdac_n top_n 0 0 0 0 0 0 0 0 0 vref 0 dac",
+              "Vclk clk_src 0 " + "\n".join(pwl(clock)),
+              "Rinp inp_src top_p 1k", "Rinn inn_src top_n 1k", "Rclk clk_src clk 50",
+              "", "* Top plates as one MIM capacitor of the array's 4.7 pF each and the wire. With the samplers and",
+              "* the 512 unit capacitors of each array, the deck took twice as long for the same trip points and",
+              "* decision times within 0.02 ns at tt.",
+              "xtop_p top_p 0 sky130_fd_pr__cap_mim_m3_1 W=48 L=48 MF=1 m=1",
+              "xtop_n top_n 0 sky130_fd_pr__cap_mim_m3_1 W=48 L=48 MF=1 m=1",
               "cw_top_p top_p 0 50f", "cw_top_n top_n 0 50f",
               "", "* Comparator into the logic's input load",
               "xdut top_p top_n clk cref outp outn vdda 0 comparator", "cw_outp outp 0 6f", "cw_outn outn 0 6f",

@@ -46,8 +46,10 @@ blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
 | Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.1, 12.5 mV | 41.5, 12.4 mV | 72.6, 15.3 mV |
 | Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 212 µV | 240 µV | 233 µV |
 | Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 1220 fJ | | |
-| SNDR near Nyquist, model | ≥ 56 dB | model | not built | | |
-| Model against transistors | ≤ 1 LSB | model | not built | | |
+| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.72 dB | 60.66 dB | 60.69 dB |
+| Model against transistors, eight DC inputs | ≤ 1 LSB | model, converter | 1 LSB | 0 LSB | 1 LSB |
+| Logic bench failures, around the model at typical parameters | 0 | RTL | 0 | | |
+| Routed SAR logic: violations, setup and hold slack at the slow and fast corners with a 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | flow | 0, 8.76 ns, 0.29 ns | | |
 
 The DC line error at tt equals the quantization floor of the eight inputs (0.405 LSB, printed by the bench as
 `floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. With 30 mismatch
