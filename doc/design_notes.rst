@@ -65,6 +65,14 @@ Boost junctions and gates past the rails
    gate margin of 12 to 15 mV at the three corners, and 7.3 and 2.4 mV at ss, 0 C, 1.98 V
    (``signoff sim signoff/amesar.toml sampler``).
 
+Well forward bias at the bench's first opening
+   At sf and at ss with low passives, ``make corners`` shows the vdda diffusion of ``MCT`` forward biased
+   into its switched well by up to 0.36 V for a few nanoseconds at the sampler bench's first opening,
+   which follows 200 ns of tracking from the DC operating point with the bootstrap capacitor uncharged.
+   Widening the well clamp ``MWC`` from 0.42 to 2 µm made it worse (0.38 V at sf, 0 C, 1.98 V, on a scratch
+   copy), so the clamp was left as it is. The converter never opens the sampler from that state, because
+   reset holds it open while the capacitor charges. The case stays listed in ``signoff/pending``.
+
 Comparator
 ----------
 

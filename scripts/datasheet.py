@@ -122,8 +122,8 @@ def source(run, bench):
 
 def number(value):
     value = float(value)
-    if value == 0:
-        return "0"
+    if value == int(value) and abs(value) < 1e4:
+        return str(int(value)).replace("-", "−")
     digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
     return f"{value:.{min(digits, 4)}f}".replace("-", "−")
 
