@@ -20,8 +20,8 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` on this revision unless the row names another
-run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit fb3c557, which differs
+from this revision only in the documents that the run generated, unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
@@ -44,9 +44,9 @@ blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
 | Junction forward bias margin to 0.3 V, comparator (project) | ≥ 0 mV | extracted | 75.6 mV | 26.4 mV | 55.3 mV |
 | Gate voltage margin to vdda + 0.1 V, comparator (project) | ≥ 0 mV | extracted | −144 mV | −160 mV | −115 mV, pending |
 | Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.1, 12.5 mV | 41.5, 12.4 mV | 72.6, 15.3 mV |
-| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 212 µV | 240 µV | 233 µV |
+| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 211 µV | 240 µV | 232 µV |
 | Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 1220 fJ | | |
-| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.72 dB | 60.66 dB | 60.69 dB |
+| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.70 dB | 60.74 dB | 60.61 dB |
 | Model against transistors, eight DC inputs | ≤ 1 LSB | model, converter | 1 LSB | 0 LSB | 1 LSB |
 | Logic bench failures, around the model at typical parameters | 0 | RTL | 0 | | |
 | Routed SAR logic: violations, setup and hold slack at the slow and fast corners with a 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | flow | 0, 8.76 ns, 0.29 ns | | |
@@ -151,10 +151,13 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone with an empty HOME, took 665 s of wall time and 4583 s of CPU
-time (4538 s user, 45 s system) on 8 cores at commit 90141b6, against the 30-minute budget; most of it is
-`signoff run signoff/amesar.toml` (591 s for its rows, 53 s for its planted fault). Run alone in one ngspice
-thread, the longest deck, `adc_wake` at ss_cold, took 278 s of CPU time (274.1 s user, 4.2 s system), under
-the 5 CPU-minute budget for a long deck; `adc_dc` at ss_cold took 130 s, and `comparator_offset` at ss_cold
-249 s, timed beside five other decks. `make mc` (6 jobs) and `make corners` (2 jobs) run outside CI; side by
-side they took about 40 and 20 minutes.
+A whole CI run, `bash .ci/run` on a fresh clone of commit fb3c557 with an empty HOME, took 1252 s of wall
+time on 8 cores, against the 30-minute budget. Most of it is `signoff run signoff/amesar.toml`: 738 s for its
+rows and 452 s for its three planted faults, of which the DAC fault's 15 reruns of the SNDR bench take the
+most. Run alone in one ngspice thread, the longest deck, `adc_wake` at ss_cold, took 278 s of CPU time
+(274.1 s user, 4.2 s system, at commit 90141b6), under the 5 CPU-minute budget for a long deck. The longest
+command bench, `model_agreement` at ss_cold, took 176 s of CPU time (172.8 s user, 2.9 s system, beside two
+sampler runs), of which the `adc_dc` deck takes about 130 s and the parameter script the rest. `make mc`
+(6 jobs) and `make corners` (2 jobs) run outside CI; side by side they took about 40 and 20 minutes.
+
+The datasheet, `doc/datasheet.md`, and its plots were written by `make datasheet` in that CI run.
