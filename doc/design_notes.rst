@@ -70,8 +70,10 @@ Well forward bias at the bench's first opening
    into its switched well by up to 0.36 V for a few nanoseconds at the sampler bench's first opening,
    which follows 200 ns of tracking from the DC operating point with the bootstrap capacitor uncharged.
    Widening the well clamp ``MWC`` from 0.42 to 2 µm made it worse (0.38 V at sf, 0 C, 1.98 V, on a scratch
-   copy), so the clamp was left as it is. The converter never opens the sampler from that state, because
-   reset holds it open while the capacitor charges. The case stays listed in ``signoff/pending``.
+   copy). A 6 × 6 µm well capacitor ``CW`` in place of 3 × 3 µm also made it worse (0.38 V), and moved the
+   worst case at sf to the close after the bench's first hold, which the converter does make. Both were
+   left out. The converter never opens the sampler from the uncharged state, because reset holds it open
+   while the capacitor charges. The case stays listed in ``signoff/pending``.
 
 Comparator
 ----------
