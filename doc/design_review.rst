@@ -244,7 +244,7 @@ and run at tt, and the SNDR bench with five mismatch samples at tt.
      - The flow's ``check_setup`` lists the ``comp_clk`` output as unconstrained, because the port carries
        only the generated clock.
      - erodes margin (a timing check of the SDC would flag it)
-     - None. The generated clock on the port times every path that ends at the comparator.
+     - None. The port carries only the generated clock, against which the input ``comp_p`` is timed.
      - ``flow`` bench prints violations and slack at the slow and fast corners.
    * - M6
      - The parameter script takes about 100 s of CPU at tt, most of it in the comparator's bisection (eight
