@@ -5,9 +5,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from ngspice_batch import SimulationError  # noqa: E402
+import ngspice_batch  # noqa: E402
 
 COMMON_MODES = (0.3, 0.6, 0.9)
 STEP = 1e-3
@@ -19,10 +23,6 @@ VALUE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*(\S+)", re.I)
 
 class NetlistError(ValueError):
     """The netlist lacks the pair devices or holds them in a form the estimate can't use."""
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run failed or printed no figure."""
 
 
 def number(text):
@@ -356,17 +356,7 @@ def noise_deck(header, pairs, operating_points, common_modes):
 
 
 def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    print(f"comparator_noise: ngspice {path.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {path.name}, see {name}.log")
-    failed = re.findall(r"(?im)^\s*(?:error\b.*|fatal\b.*|.*timestep too small.*|\.?meas\w*\s+\w+\s+\S+.*failed!.*)$", done.stdout + done.stderr)
-    if failed:
-        raise SimulationError(f"ngspice on {path.name}: {failed[0].strip()}")
-    return done.stdout
+    return ngspice_batch.run(deck, folder, name, "comparator_noise")
 
 
 def read_values(text):

@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import adc_post  # noqa: E402
+import ngspice_batch  # noqa: E402
 import spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,13 +98,8 @@ def transistor_deck(header, netlist):
 
 
 def transistor_codes(folder):
-    deck = folder / "adc_dc.sp"
-    deck.write_text(transistor_deck(Path(environment("SIGNOFF_HEADER")).resolve(),
-                                    Path(environment("SIGNOFF_NETLIST")).resolve()))
-    text = run(["ngspice", "-b", deck.name], folder, "adc_dc.log")
-    errors = [line for line in text.splitlines() if re.search(r"^\s*error|simulation interrupted|aborted", line, re.I)]
-    if errors:
-        raise BenchError(f"ngspice on {deck.name}: {errors[0].strip()}")
+    deck = transistor_deck(Path(environment("SIGNOFF_HEADER")).resolve(), Path(environment("SIGNOFF_NETLIST")).resolve())
+    text = ngspice_batch.run(deck, folder, "adc_dc", "model_bench")
     inputs, found = adc_post.series(text, "adc_vin"), adc_post.codes(text, "adc_code")
     adc_post.check_pulses(text, len(inputs))
     return inputs, found
@@ -140,7 +136,7 @@ def main(arguments=None):
     try:
         folder = Path(environment("SIGNOFF_DIR")).resolve()
         found = sndr(folder) if options.bench == "sndr" else agreement(folder)
-    except (BenchError, spectrum.SpectrumError, adc_post.LogError) as error:
+    except (BenchError, ngspice_batch.SimulationError, spectrum.SpectrumError, adc_post.LogError) as error:
         print(f"model_bench: {error}")
         return 1
     for name, value in found.items():

@@ -5,13 +5,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import comparator_noise  # noqa: E402
+import ngspice_batch  # noqa: E402
 
 PINS = (0.3, 0.6, 0.9, 1.2, 1.5)
 COMMON_MODES = (0.3, 0.6, 0.9)
@@ -42,9 +42,6 @@ LEAD = 40e-3
 SMALL = 1e-3
 LARGE = 30e-3
 
-# Error lines of ngspice, as the noise estimate reads them
-FAILED = re.compile(r"(?im)^\s*(?:error\b.*|fatal\b.*|.*timestep too small.*|.*singular matrix.*"
-                    r"|\.?meas\w*\s+\w+\s+\S+.*failed!.*)$")
 FIGURE = re.compile(r"^\s*([a-z_][\w]*)\s*=(.*)$", re.I)
 
 
@@ -66,7 +63,7 @@ def environment(name):
 # Logs and figures
 
 def check_log(text, name):
-    failed = FAILED.findall(text)
+    failed = ngspice_batch.failures(text)
     if failed:
         raise ParameterError(f"ngspice on {name}: {failed[0].strip()}")
 
@@ -96,16 +93,7 @@ def read_figures(text, names):
 
 
 def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    print(f"model_params: ngspice {path.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise ParameterError(f"ngspice exited with {done.returncode} on {path.name}, see {name}.log")
-    check_log(log, path.name)
-    return log
+    return ngspice_batch.run(deck, folder, name, "model_params")
 
 
 # Decks
