@@ -277,3 +277,8 @@ Model
   phases to 61.4 to 62 dB and each phase to 60.9 to 62 dB.
 - The comparator deck of the parameter script first ran with a relative tolerance of 1e-5 and took 142 s
   of CPU at tt. At 1e-4 it gave the same trip points and decision times within 0.02 ns in 75 s.
+- With the samplers and both 512-unit arrays in its trip-point deck, the parameter script took about 100 s
+  of CPU at tt, and the first whole CI run on a fresh clone took 1831 s, over the 30-minute budget, most of
+  it in the 15 SNDR runs and the DAC fault's 15 reruns. The deck now loads each comparator input with one
+  MIM capacitor of the array's size and the wire, which gave the same trip points and decision times within
+  0.02 ns at tt in about half the time (52 s for the whole script), and CI took 1252 s.
