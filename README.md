@@ -20,7 +20,7 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit fb3c557, which differs
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit 467a942, which differs
 from this revision only in the documents that the run generated, unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
@@ -151,9 +151,9 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone of commit fb3c557 with an empty HOME, took 1252 s of wall
-time on 8 cores, against the 30-minute budget. Most of it is `signoff run signoff/amesar.toml`: 738 s for its
-rows and 452 s for its three planted faults, of which the DAC fault's 15 reruns of the SNDR bench take the
+A whole CI run, `bash .ci/run` on a fresh clone of commit 467a942 with an empty HOME, took 1233 s of wall
+time on 8 cores, against the 30-minute budget. Most of it is `signoff run signoff/amesar.toml`: 729 s for its
+rows and 456 s for its three planted faults, of which the DAC fault's 15 reruns of the SNDR bench take the
 most. Run alone in one ngspice thread, the longest deck, `adc_wake` at ss_cold, took 278 s of CPU time
 (274.1 s user, 4.2 s system, at commit 90141b6), under the 5 CPU-minute budget for a long deck. The longest
 command bench, `model_agreement` at ss_cold, took 176 s of CPU time (172.8 s user, 2.9 s system, beside two

@@ -9,7 +9,7 @@ comparator made of a dynamic floating inverter amplifier (FIA) driving a StrongA
 bias, so it draws only leakage between conversions and in power-down. It runs from 1.62 to 1.98 V and 0 to
 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
-Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-25 13:49 UTC, checked out at fb3c557, unless the text names another run. The source column
+Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-25 14:52 UTC, checked out at 467a942, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
 an xschem schematic with estimated wire loads, "converter" is the whole converter on transistors (schematic
 sampler and DAC with the extracted comparator, and the SAR logic in Icarus through ngspice's d_cosim), and
