@@ -281,4 +281,5 @@ Model
   of CPU at tt, and the first whole CI run on a fresh clone took 1831 s, over the 30-minute budget, most of
   it in the 15 SNDR runs and the DAC fault's 15 reruns. The deck now loads each comparator input with one
   MIM capacitor of the array's size and the wire, which gave the same trip points and decision times within
-  0.02 ns at tt in about half the time (52 s for the whole script), and CI took 1252 s.
+  0.02 ns at tt in about half the time (52 s for the whole script), and CI on a fresh clone of fb3c557
+  took 1252 s.
