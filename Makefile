@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS)) build/netlist/comparator.spice
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout pex layout-png comp adc sampler model sndr datasheet corners mc unit signoff test clean
+.PHONY: all netlist layout pex layout-png comp budget adc sampler model sndr datasheet corners mc unit signoff test clean
 
 all: netlist rtl layout build/model/tb_convert.vvp
 
@@ -50,6 +50,10 @@ include flow/Makefile.inc
 # Run the comparator alone at typical, 1 mV, CM 0.9 V
 comp: netlist
 	signoff sim $(MAIN) comp --corner tt
+
+# Split the extracted comparator's energy per decision by part at typical
+budget: layout netlist
+	signoff sim $(MAIN) comparator_budget --corner tt
 
 # Run the whole converter on eight DC inputs at typical
 adc: all

@@ -193,6 +193,28 @@ Offset change over CM with mismatch
    The pair stays at 3.5/0.5 and 3/0.5, and the row is pending. ``make mc`` reads a mean change of 0.76 mV
    and a sigma of 0.59 mV over 30 samples, 8 of them above 1 mV (``doc/mc.rst``).
 
+Energy by part
+   Before the energy redesign, the ``comparator_budget`` bench split the energy per decision at tt into
+   the parts below (``signoff sim signoff/amesar.toml comparator_budget --corner tt``, extracted, and the
+   same with ``--schematic``). Each supply terminal reaches its supply through a meter of its part, a
+   transistor by the net on its drain or source and a capacitor by its other plate.
+
+   ==========================================================  =========  =========
+   Part                                                        Extracted  Schematic
+   ==========================================================  =========  =========
+   Clock inverters (clkb, clkd, clkdb, clkdd and its MIM)      427 fJ     163 fJ
+   Latch-clock delay (two MIMs, latch clock)                   288 fJ     217 fJ
+   Quench (fia_clk)                                            59 fJ      14 fJ
+   Reservoir recharge (top, bot, pair sources)                 120 fJ     78 fJ
+   FIA outputs and share capacitors                            68 fJ      47 fJ
+   StrongARM                                                   100 fJ     41 fJ
+   SR latch, output buffers and done                           157 fJ     79 fJ
+   Total                                                       1220 fJ    638 fJ
+   ==========================================================  =========  =========
+
+   The clock nets and the MIM delays take 773 fJ of the extracted 1220 fJ. The architecture's budget gives
+   the clocks, delay and quench 60 fJ together.
+
 Converter
 ---------
 

@@ -86,16 +86,16 @@ def transistor_kind(model):
     return None
 
 
-def flatten(subcircuits, top="comparator"):
-    """Every transistor below top, with its nets named as ngspice names them below an instance of top."""
+def leaf_cards(subcircuits, top="comparator"):
+    """Every card below top that places no subcircuit, as (prefix, words, parameters, net), where net names
+    a node of the card as ngspice names it below an instance of top."""
     if top not in subcircuits:
         raise NetlistError(f"the netlist has no subcircuit {top}")
-    devices = []
+    found = []
 
     def walk(name, prefix, nets, depth):
         if depth > 20:
             raise NetlistError("the subcircuits nest more than 20 deep")
-        ports, cards = subcircuits[name]
 
         def net(node):
             node = node.lower()
@@ -103,44 +103,49 @@ def flatten(subcircuits, top="comparator"):
                 return nets[node]
             return node if node == "0" else prefix + node
 
-        for card in cards:
-            nodes, params = split_card(card)
-            letter = nodes[0][0].lower()
-            if letter == "m" and len(nodes) >= 6:
-                terminals, model = nodes[1:5], nodes[5]
-            elif letter == "x" and len(nodes) >= 2:
-                model = nodes[-1].lower()
-                if model in subcircuits:
-                    inner_ports = subcircuits[model][0]
-                    if len(nodes) - 2 != len(inner_ports):
-                        raise NetlistError(f"{nodes[0]} has {len(nodes) - 2} nodes for the {len(inner_ports)} ports of {model}")
-                    inner = {port: net(node) for port, node in zip(inner_ports, nodes[1:-1])}
-                    walk(model, f"{prefix}{nodes[0].lower()}.", inner, depth + 1)
-                    continue
-                if len(nodes) != 6:
-                    continue
-                terminals = nodes[1:5]
-            else:
+        for card in subcircuits[name][1]:
+            words, params = split_card(card)
+            model = words[-1].lower()
+            if words[0][0].lower() == "x" and len(words) >= 2 and model in subcircuits:
+                inner_ports = subcircuits[model][0]
+                if len(words) - 2 != len(inner_ports):
+                    raise NetlistError(f"{words[0]} has {len(words) - 2} nodes for the {len(inner_ports)} ports of {model}")
+                inner = {port: net(node) for port, node in zip(inner_ports, words[1:-1])}
+                walk(model, f"{prefix}{words[0].lower()}.", inner, depth + 1)
                 continue
-            kind = transistor_kind(model)
-            if kind is None:
-                continue
-            try:
-                width, length = number(params["w"]), number(params["l"])
-            except KeyError:
-                raise NetlistError(f"{nodes[0]} gives no w or l") from None
-            copies = number(params.get("m", "1")) * number(params.get("mult", "1"))
-            fingers = number(params.get("nf", "1"))
-            # Convert widths that an extraction wrote in metres
-            if width < 1e-3:
-                width, length = width * 1e6, length * 1e6
-            devices.append({"name": prefix + nodes[0].lower(), "kind": kind, "model": model.lower(),
-                            "drain": net(terminals[0]), "gate": net(terminals[1]), "source": net(terminals[2]),
-                            "bulk": net(terminals[3]), "width": width * copies, "length": length,
-                            "fingers": fingers * copies})
+            found.append((prefix, words, params, net))
 
-    ports = subcircuits[top][0]
-    walk(top, "", {port: port for port in ports}, 0)
+    walk(top, "", {port: port for port in subcircuits[top][0]}, 0)
+    return found
+
+
+def flatten(subcircuits, top="comparator"):
+    """Every transistor below top, with its nets named as ngspice names them below an instance of top."""
+    devices = []
+    for prefix, nodes, params, net in leaf_cards(subcircuits, top):
+        letter = nodes[0][0].lower()
+        if letter == "m" and len(nodes) >= 6:
+            terminals, model = nodes[1:5], nodes[5]
+        elif letter == "x" and len(nodes) == 6:
+            terminals, model = nodes[1:5], nodes[5]
+        else:
+            continue
+        kind = transistor_kind(model)
+        if kind is None:
+            continue
+        try:
+            width, length = number(params["w"]), number(params["l"])
+        except KeyError:
+            raise NetlistError(f"{nodes[0]} gives no w or l") from None
+        copies = number(params.get("m", "1")) * number(params.get("mult", "1"))
+        fingers = number(params.get("nf", "1"))
+        # Convert widths that an extraction wrote in metres
+        if width < 1e-3:
+            width, length = width * 1e6, length * 1e6
+        devices.append({"name": prefix + nodes[0].lower(), "kind": kind, "model": model.lower(),
+                        "drain": net(terminals[0]), "gate": net(terminals[1]), "source": net(terminals[2]),
+                        "bulk": net(terminals[3]), "width": width * copies, "length": length,
+                        "fingers": fingers * copies})
     return devices
 
 

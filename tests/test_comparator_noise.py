@@ -1,5 +1,6 @@
 """Comparator noise estimate"""
 
+import contextlib
 import copy
 import io
 import math
@@ -23,6 +24,23 @@ MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.s
           "continuous/models_diodes.spice", "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
           "corners/tt.spice", "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
           "rescap/res_typical__cap_typical__lin.spice"]
+
+
+@contextlib.contextmanager
+def signoff_environment(folder, netlist):
+    """The variables that the sign-off command sets for a command bench, for a tt run in folder."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SPICE_USERINIT_DIR")
+    saved = {name: os.environ.get(name) for name in names}
+    os.environ |= {"SIGNOFF_HEADER": str(typical_corner(folder)), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(folder), "SPICE_USERINIT_DIR": str(folder)}
+    try:
+        yield
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
 
 
 def pairs_of(case):
@@ -155,19 +173,9 @@ class Simulated(unittest.TestCase):
     """Known answers that need ngspice and the kit"""
 
     def run_script(self, folder, netlist, common_modes=(0.6,)):
-        saved = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SPICE_USERINIT_DIR")}
-        os.environ |= {"SIGNOFF_HEADER": str(typical_corner(folder)), "SIGNOFF_NETLIST": str(netlist),
-                       "SIGNOFF_DIR": str(folder), "SPICE_USERINIT_DIR": str(folder)}
         out, err = io.StringIO(), io.StringIO()
-        try:
-            with redirect_stdout(out), redirect_stderr(err):
-                status = comparator_noise.main([argument for cm in common_modes for argument in ("--cm", str(cm))])
-        finally:
-            for name, value in saved.items():
-                if value is None:
-                    os.environ.pop(name, None)
-                else:
-                    os.environ[name] = value
+        with signoff_environment(folder, netlist), redirect_stdout(out), redirect_stderr(err):
+            status = comparator_noise.main([argument for cm in common_modes for argument in ("--cm", str(cm))])
         return status, comparator_noise.read_values(out.getvalue()), err.getvalue()
 
     def test_frozen_pair_width_at_fixed_operating_point(self):

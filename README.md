@@ -89,6 +89,7 @@ configuration in `signoff/`. CI runs `bash .ci/run`, which checks the tools and 
 | `make netlist` | netlists `analog/*.sch` into `build/netlist/` |
 | `make rtl` | compiles `rtl/sar_logic.sv` with its clock-gating cells into `build/rtl/sar_logic.vvp` |
 | `make comp` | the comparator alone at tt, +1 mV at CM 0.9 V |
+| `make budget` | the extracted comparator's energy per decision split by part at tt (`comparator_budget`) |
 | `make adc` | the whole converter on eight DC inputs at tt |
 | `make sampler` | the sampler bench at tt |
 | `make layout` | draws the comparator in Magic (`layout/comparator.tcl`) into `build/layout/comparator.gds` |
