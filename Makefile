@@ -1,6 +1,7 @@
 # Amesar build and test targets
 
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/amesar.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

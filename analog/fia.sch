@@ -11,13 +11,15 @@ pair is sized so that no plate junction is forward biased by more than 0.3 V at 
 The outputs, sp and sn are cleared to vss in reset, and at the rising clock each output shares its
 charge with a capacitor precharged to vref. That starts the outputs near 0.9 V, inside the window where
 both halves stay saturated from CM 0.3 to 0.9 V. A reset to vref left the PMOS half in triode at CM 0.3 V.
-Rising clock order: MRN and the clears open, MTP closes, MRP opens, MTN closes and the share pulse starts,
-then the share pulse ends and the outputs integrate.} 0 -800 0 0 0.2 0.2 {}
+The clock arrives inverted as clkb, already quenched by the latch. Rising clock order: MRN and the clears
+open, MTP closes, MRP opens, MTN closes and the share pulse starts, then share_gate falls, the share pulse
+ends and the outputs integrate.} 0 -800 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 -220 0 0 {name=p3 lab=outp}
 C {opin.sym} -300 -180 0 0 {name=p4 lab=outn}
-C {ipin.sym} -300 -140 0 0 {name=p5 lab=clk}
+C {ipin.sym} -300 -140 0 0 {name=p5 lab=clkb}
+C {ipin.sym} -300 -120 0 0 {name=p9 lab=share_gate}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=vref}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=vss}
@@ -249,44 +251,6 @@ C {lab_pin.sym} 1180 480 0 1 {name=l1026 lab=clkb}
 C {lab_pin.sym} 1220 510 0 0 {name=l1027 lab=vss}
 C {lab_pin.sym} 1220 480 0 0 {name=l1028 lab=vss}
 T {Clears sn} 1260 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -240 0 0 {name=MIP
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 -210 0 0 {name=l49 lab=clkb}
-C {lab_pin.sym} 1580 -240 0 1 {name=l50 lab=clk}
-C {lab_pin.sym} 1620 -270 0 0 {name=l51 lab=vdda}
-C {lab_pin.sym} 1620 -240 0 0 {name=l52 lab=vdda}
-T {Clock inverter, HVT for power-down leakage} 1660 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MIN
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 -30 0 0 {name=l53 lab=clkb}
-C {lab_pin.sym} 1580 0 0 1 {name=l54 lab=clk}
-C {lab_pin.sym} 1620 30 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1620 0 0 0 {name=l56 lab=vss}
-T {Clock inverter} 1660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -240 0 0 {name=MIP2
 W=1
 L=0.15
@@ -325,82 +289,6 @@ C {lab_pin.sym} 1980 0 0 1 {name=l62 lab=clkb}
 C {lab_pin.sym} 2020 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l64 lab=vss}
 T {Clock inverter} 2060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 -240 0 0 {name=MIP3
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -210 0 0 {name=l65 lab=clkdb}
-C {lab_pin.sym} 2380 -240 0 1 {name=l66 lab=clkd}
-C {lab_pin.sym} 2420 -270 0 0 {name=l67 lab=vdda}
-C {lab_pin.sym} 2420 -240 0 0 {name=l68 lab=vdda}
-T {Minimum size} 2460 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MIN3
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -30 0 0 {name=l69 lab=clkdb}
-C {lab_pin.sym} 2380 0 0 1 {name=l70 lab=clkd}
-C {lab_pin.sym} 2420 30 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 2420 0 0 0 {name=l72 lab=vss}
-T {Clock inverter} 2460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -240 0 0 {name=MIP4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -210 0 0 {name=l73 lab=clkdd}
-C {lab_pin.sym} 2780 -240 0 1 {name=l74 lab=clkdb}
-C {lab_pin.sym} 2820 -270 0 0 {name=l75 lab=vdda}
-C {lab_pin.sym} 2820 -240 0 0 {name=l76 lab=vdda}
-T {With CDD, sets the share pulse while the plates settle} 2860 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MIN4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 -30 0 0 {name=l77 lab=clkdd}
-C {lab_pin.sym} 2780 0 0 1 {name=l78 lab=clkdb}
-C {lab_pin.sym} 2820 30 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 2820 0 0 0 {name=l80 lab=vss}
-T {Clock inverter} 2860 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=COP model=cap_mim_m3_1 W=3 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 210 0 0 {name=l81 lab=outp}
 C {lab_pin.sym} 1600 270 0 0 {name=l82 lab=vss}
@@ -470,7 +358,7 @@ C {lab_pin.sym} 3620 -270 0 0 {name=l1037 lab=outp}
 C {lab_pin.sym} 3580 -240 0 1 {name=l1038 lab=clkd}
 C {lab_pin.sym} 3620 -210 0 0 {name=l1039 lab=midp}
 C {lab_pin.sym} 3620 -240 0 0 {name=l1040 lab=vss}
-T {Share pulse, clkd high and clkddb high, about 1 ns} 3660 -200 0 0 0.2 0.2 {}
+T {Share pulse, clkd high and share_gate high, about 1 ns} 3660 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 0 0 0 {name=MSP2
 W=1
 L=0.15
@@ -486,7 +374,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3620 -30 0 0 {name=l1041 lab=midp}
-C {lab_pin.sym} 3580 0 0 1 {name=l1042 lab=clkddb}
+C {lab_pin.sym} 3580 0 0 1 {name=l1042 lab=share_gate}
 C {lab_pin.sym} 3620 30 0 0 {name=l1043 lab=sharep}
 C {lab_pin.sym} 3620 0 0 0 {name=l1044 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 240 0 0 {name=MSN1
@@ -523,55 +411,14 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3620 450 0 0 {name=l1049 lab=midn}
-C {lab_pin.sym} 3580 480 0 1 {name=l1050 lab=clkddb}
+C {lab_pin.sym} 3580 480 0 1 {name=l1050 lab=share_gate}
 C {lab_pin.sym} 3620 510 0 0 {name=l1051 lab=sharen}
 C {lab_pin.sym} 3620 480 0 0 {name=l1052 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 240 0 0 {name=MIP5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 3220 270 0 0 {name=l1053 lab=clkddb}
-C {lab_pin.sym} 3180 240 0 1 {name=l1054 lab=clkdd}
-C {lab_pin.sym} 3220 210 0 0 {name=l1055 lab=vdda}
-C {lab_pin.sym} 3220 240 0 0 {name=l1056 lab=vdda}
-T {Ends the share pulse} 3260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 480 0 0 {name=MIN5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3220 450 0 0 {name=l1057 lab=clkddb}
-C {lab_pin.sym} 3180 480 0 1 {name=l1058 lab=clkdd}
-C {lab_pin.sym} 3220 510 0 0 {name=l1059 lab=vss}
-C {lab_pin.sym} 3220 480 0 0 {name=l1060 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -240 0 0 {name=CSP model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -240 0 0 {name=CSP model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -270 0 0 {name=l1062 lab=sharep}
 C {lab_pin.sym} 4000 -210 0 0 {name=l1063 lab=vss}
 T {Share capacitor, 64 fF. With the 20 fF load and the junctions the outputs start at about 0.9 V} 4060 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CSN model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CSN model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l1065 lab=sharen}
 C {lab_pin.sym} 4000 30 0 0 {name=l1066 lab=vss}
 T {Matched to CSP} 4060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 240 0 0 {name=CDD model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4000 210 0 0 {name=l1201 lab=clkdd}
-C {lab_pin.sym} 4000 270 0 0 {name=l1202 lab=vss}
-T {20 fF. The outputs need about a nanosecond of sharing, and a long PMOS in its place kicked clkdd below vss} 4060 280 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 T {StrongARM latch} 0 -900 0 0 0.5 0.5 {}
-T {latn falls first when inp is above inn, which sets q. done is low in reset and rises as soon as
-either latch node falls, so it can quench the pre-amplifier. The SR latch and done are driven through
+T {latn falls first when inp is above inn, which sets q. done_n is high in reset and falls as soon as
+either latch node falls, so it can quench the pre-amplifier. The SR latch and done_n are driven through
 buffers, because the NAND gates would load latn and latp according to the state of q and give the
 latch a hysteresis larger than the input it must resolve.} 0 -800 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
@@ -15,7 +15,7 @@ C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=clk}
 C {opin.sym} -300 -180 0 0 {name=p4 lab=q}
 C {opin.sym} -300 -140 0 0 {name=p5 lab=qb}
-C {opin.sym} -300 -100 0 0 {name=p6 lab=done}
+C {opin.sym} -300 -100 0 0 {name=p6 lab=done_n}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MT
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1220 -270 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 1220 -240 0 0 {name=l44 lab=vdda}
 T {Precharge} 1260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -480 0 0 {name=M11
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -245,9 +245,9 @@ C {lab_pin.sym} 1620 -450 0 0 {name=l45 lab=q}
 C {lab_pin.sym} 1580 -480 0 1 {name=l46 lab=set_n}
 C {lab_pin.sym} 1620 -510 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 1620 -480 0 0 {name=l48 lab=vdda}
-T {SR latch NAND, twice minimum so that wiring is a small part of each node} 1660 -440 0 0 0.2 0.2 {}
+T {SR latch NAND, minimum size in a compact row} 1660 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -480 0 0 {name=M12
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -266,7 +266,7 @@ C {lab_pin.sym} 2020 -510 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 2020 -480 0 0 {name=l52 lab=vdda}
 T {SR latch NAND} 2060 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -240 0 0 {name=M13
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1620 -210 0 0 {name=l55 lab=nq}
 C {lab_pin.sym} 1620 -240 0 0 {name=l56 lab=vss}
 T {SR latch NAND} 1660 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M14
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1620 30 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l60 lab=vss}
 T {SR latch NAND} 1660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 -480 0 0 {name=M15
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -323,7 +323,7 @@ C {lab_pin.sym} 2420 -510 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 2420 -480 0 0 {name=l64 lab=vdda}
 T {SR latch NAND} 2460 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -480 0 0 {name=M16
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -342,7 +342,7 @@ C {lab_pin.sym} 2820 -510 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 2820 -480 0 0 {name=l68 lab=vdda}
 T {SR latch NAND} 2860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -240 0 0 {name=M17
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -361,7 +361,7 @@ C {lab_pin.sym} 2420 -210 0 0 {name=l71 lab=nqb}
 C {lab_pin.sym} 2420 -240 0 0 {name=l72 lab=vss}
 T {SR latch NAND} 2460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M18
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -380,7 +380,7 @@ C {lab_pin.sym} 2420 30 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l76 lab=vss}
 T {SR latch NAND} 2460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 -480 0 0 {name=M19
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -393,13 +393,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 -450 0 0 {name=l77 lab=done}
-C {lab_pin.sym} 3180 -480 0 1 {name=l78 lab=set_n}
+C {lab_pin.sym} 3220 -450 0 0 {name=l77 lab=nd}
+C {lab_pin.sym} 3180 -480 0 1 {name=l78 lab=latn_inv}
 C {lab_pin.sym} 3220 -510 0 0 {name=l79 lab=vdda}
 C {lab_pin.sym} 3220 -480 0 0 {name=l80 lab=vdda}
-T {Decision detect, high once either side has fallen} 3260 -440 0 0 0.2 0.2 {}
+T {Decision detect, a NOR of the buffers that falls once either latch node has fallen} 3260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -480 0 0 {name=M20
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -412,13 +412,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 3620 -450 0 0 {name=l81 lab=done}
-C {lab_pin.sym} 3580 -480 0 1 {name=l82 lab=reset_n}
-C {lab_pin.sym} 3620 -510 0 0 {name=l83 lab=vdda}
+C {lab_pin.sym} 3620 -450 0 0 {name=l81 lab=done_n}
+C {lab_pin.sym} 3580 -480 0 1 {name=l82 lab=latp_inv}
+C {lab_pin.sym} 3620 -510 0 0 {name=l83 lab=nd}
 C {lab_pin.sym} 3620 -480 0 0 {name=l84 lab=vdda}
 T {Decision detect} 3660 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -240 0 0 {name=M21
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -431,13 +431,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 -270 0 0 {name=l85 lab=done}
-C {lab_pin.sym} 3180 -240 0 1 {name=l86 lab=set_n}
-C {lab_pin.sym} 3220 -210 0 0 {name=l87 lab=nd}
+C {lab_pin.sym} 3220 -270 0 0 {name=l85 lab=done_n}
+C {lab_pin.sym} 3180 -240 0 1 {name=l86 lab=latn_inv}
+C {lab_pin.sym} 3220 -210 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 3220 -240 0 0 {name=l88 lab=vss}
 T {Decision detect} 3260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M22
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -450,13 +450,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 -30 0 0 {name=l89 lab=nd}
-C {lab_pin.sym} 3180 0 0 1 {name=l90 lab=reset_n}
+C {lab_pin.sym} 3220 -30 0 0 {name=l89 lab=done_n}
+C {lab_pin.sym} 3180 0 0 1 {name=l90 lab=latp_inv}
 C {lab_pin.sym} 3220 30 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l92 lab=vss}
 T {Decision detect} 3260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4000 -480 0 0 {name=M23
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -475,7 +475,7 @@ C {lab_pin.sym} 4020 -510 0 0 {name=l95 lab=vdda}
 C {lab_pin.sym} 4020 -480 0 0 {name=l96 lab=vdda}
 T {Buffer, gives both latch nodes the same load whatever q holds} 4060 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -240 0 0 {name=M24
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -494,7 +494,7 @@ C {lab_pin.sym} 4020 -210 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 4020 -240 0 0 {name=l100 lab=vss}
 T {Buffer} 4060 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4400 -480 0 0 {name=M25
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -513,7 +513,7 @@ C {lab_pin.sym} 4420 -510 0 0 {name=l103 lab=vdda}
 C {lab_pin.sym} 4420 -480 0 0 {name=l104 lab=vdda}
 T {Buffer} 4460 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -240 0 0 {name=M26
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -532,7 +532,7 @@ C {lab_pin.sym} 4420 -210 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 4420 -240 0 0 {name=l108 lab=vss}
 T {Buffer} 4460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4800 -480 0 0 {name=M27
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -551,7 +551,7 @@ C {lab_pin.sym} 4820 -510 0 0 {name=l111 lab=vdda}
 C {lab_pin.sym} 4820 -480 0 0 {name=l112 lab=vdda}
 T {Buffer} 4860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -240 0 0 {name=M28
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -570,7 +570,7 @@ C {lab_pin.sym} 4820 -210 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 4820 -240 0 0 {name=l116 lab=vss}
 T {Buffer} 4860 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5200 -480 0 0 {name=M29
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -589,7 +589,7 @@ C {lab_pin.sym} 5220 -510 0 0 {name=l119 lab=vdda}
 C {lab_pin.sym} 5220 -480 0 0 {name=l120 lab=vdda}
 T {Buffer} 5260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -240 0 0 {name=M30
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1

@@ -25,7 +25,7 @@ B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=clk dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=q dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=qb dir=out}
-B 5 77.5 17.5 82.5 22.5 {name=done dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=done_n dir=out}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdda dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 T {@symname} -20 -5 0 0 0.2 0.2 {}
@@ -35,6 +35,6 @@ T {inn} -55 -27 0 0 0.15 0.15 {}
 T {q} 55 -47 0 1 0.15 0.15 {}
 T {qb} 55 -27 0 1 0.15 0.15 {}
 T {clk} -55 13 0 0 0.15 0.15 {}
-T {done} 55 13 0 1 0.15 0.15 {}
+T {done_n} 55 13 0 1 0.15 0.15 {}
 T {vdda} 5 -58 0 0 0.15 0.15 {}
 T {vss} 5 47 0 0 0.15 0.15 {}

@@ -24,8 +24,8 @@ Vsample sample_src 0 pulse({vdd} 0 0.55u 1n 1n 0.55u 1.25u)
 Vclk clk_src 0 pulse(0 {vdd} 0.7u 1n 1n 0.311u 1.25u)
 
 .save v(top_p) v(top_n) v(clk) v(outp) v(outn) v(vdda_comp) v(cref_src) i(vcomp) i(vcref)
-+ v(xdut.fia_outp) v(xdut.fia_outn) v(xdut.fia_clk) v(xdut.latch_clk) v(xdut.done) v(xdut.xfia.clkd)
-+ v(xdut.xfia.top) v(xdut.xfia.bot) v(xdut.xfia.sp) v(xdut.xfia.sn) v(xdut.xfia.clkb)
++ v(xdut.fia_outp) v(xdut.fia_outn) v(xdut.fia_clkb) v(xdut.latch_clk) v(xdut.done_n) v(xdut.xfia.clkd)
++ v(xdut.xfia.top) v(xdut.xfia.bot) v(xdut.xfia.sp) v(xdut.xfia.sn) v(xdut.fia_clkb)
 
 .control
 set num_threads=1
@@ -45,7 +45,7 @@ let pair_vgs = max(abs(v(top_p) - v(xdut.xfia.sn)), abs(v(top_n) - v(xdut.xfia.s
 let pair_vgs = max(pair_vgs, max(abs(v(xdut.xfia.sp) - v(top_p)), abs(v(xdut.xfia.sp) - v(top_n))))
 let pair_vds = max(abs(v(xdut.fia_outp) - v(xdut.xfia.sn)), abs(v(xdut.fia_outn) - v(xdut.xfia.sn)))
 let pair_vds = max(pair_vds, max(abs(v(xdut.xfia.sp) - v(xdut.fia_outp)), abs(v(xdut.xfia.sp) - v(xdut.fia_outn))))
-let tail_vgs = max(abs(v(xdut.xfia.clkd) - bot), abs(top - v(xdut.xfia.clkb)))
+let tail_vgs = max(abs(v(xdut.xfia.clkd) - bot), abs(top - v(xdut.fia_clkb)))
 let tail_vds = max(abs(v(xdut.xfia.sn) - bot), abs(top - v(xdut.xfia.sp)))
 
 * Cases alternate in sign, and the first one at 0 us sets the latch low
@@ -93,7 +93,7 @@ foreach case pos_0p3 neg_0p3 pos_0p45 neg_0p45 pos_0p6 neg_0p6 pos_0p75 neg_0p75
     let probe = t_clk
   end
   let quench = -1
-  meas tran quench when v(xdut.done)=$&half rise=1 from=$&t_clk to=$&window_end
+  meas tran quench when v(xdut.done_n)=$&half fall=1 from=$&t_clk to=$&window_end
   if quench < 0
     let quench = late
   end

@@ -25,10 +25,9 @@ tran 0.1n 8.75u 0 1n
 echo "comparator_stress: node voltages into stress.txt"
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt clk cref outn outp top_n top_p vdda_comp xdut.clkb xdut.delay1 xdut.delay2
-+ xdut.done
-+ xdut.fia_clk xdut.fia_outn xdut.fia_outp xdut.latch_clk xdut.quench xdut.xfia.bot xdut.xfia.clkb
-+ xdut.xfia.clkd xdut.xfia.clkdb xdut.xfia.clkdd xdut.xfia.clkddb xdut.xfia.midn xdut.xfia.midp
+wrdata stress.txt clk cref outn outp top_n top_p vdda_comp xdut.clkb xdut.tap xdut.delay xdut.share_b
++ xdut.share_gate xdut.latch_en xdut.latch_en_mid xdut.latch_clk_b xdut.latch_clk xdut.done_n xdut.quench
++ xdut.fia_clkb xdut.fia_outn xdut.fia_outp xdut.xfia.bot xdut.xfia.clkd xdut.xfia.midn xdut.xfia.midp
 + xdut.xfia.sharen xdut.xfia.sharep xdut.xfia.sn xdut.xfia.sp xdut.xfia.top xdut.xlatch.latn
 + xdut.xlatch.latn_inv xdut.xlatch.latp xdut.xlatch.latp_inv xdut.xlatch.nd xdut.xlatch.nq
 + xdut.xlatch.nqb xdut.xlatch.reset_n xdut.xlatch.set_n xdut.xlatch.tail xdut.xlatch.xn xdut.xlatch.xp

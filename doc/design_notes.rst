@@ -215,6 +215,53 @@ Energy by part
    The clock nets and the MIM delays take 773 fJ of the extracted 1220 fJ. The architecture's budget gives
    the clocks, delay and quench 60 fJ together.
 
+Latch-clock delay without MIM loads
+   The delay MIMs, the share-pulse MIM on ``clkdd`` and four of the FIA's clock inverters are gone. One
+   poly resistor (``xrtap`` and ``xrdelay``, 0.35 µm xhigh poly) now delays ``clkb`` into a few
+   femtofarads of gates. The tap near its driven end, buffered twice, ends the share pulse, and the far end
+   feeds a NOR with ``clkb`` whose output two inverters square up into the latch clock. The quench became a
+   NAND of ``clk`` and the latch's ``done_n``, which drives the FIA's ``clkb`` directly, and the SR latch
+   and its buffers went to minimum size. On the schematic at tt this cut the energy from 638 to 358 fJ. The failures met on the way, each from ``signoff sim`` of the ``comparator`` bench:
+
+   - With the share switches gated straight from the delay node, their gate fell below the share node
+     plus a threshold within a nanosecond at ss, 0 C, and the sharing stopped half done. The FIA output CM
+     was 0.52 to 0.61 V and the decision took 39 to 93 ns (schematic). The tap with its buffer keeps the
+     gate at full swing for about a nanosecond at every corner.
+   - Risers of ``fia_clkb`` and ``share_gate`` drawn about 1 µm from the ``sharen`` riser coupled into one
+     share capacitor only. The FIA outputs started 15 mV apart and the extracted comparator decided wrongly
+     at tt. The risers run at the right edge of the cell again, as the old clock risers did.
+   - The extraction doubles the capacitance at the delay node, so the latch clock came at 19.6 ns at
+     ss, 0 C. The far resistor went from 152.6 to 92.6 µm.
+   - The NOR's output follows the slow delay node, and a latch clock that rose over 3.5 ns let both
+     StrongARM nodes fall together: 22.65 ns at CM 0.9 V at ss, 0 C. Two inverters now square it up.
+   - At ss, 0 C the FIA output CM at input CM 0.9 V was 0.70 V and the NMOS latch pair regenerated in
+     9 ns, 23.25 ns in all. Share capacitors of 6.2 µm instead of 5.5 µm start the outputs higher, 0.77 V
+     there, and the decision takes 18.47 ns.
+   - Recharge switches of minimum size left ``sp`` short of vdda when the tail switches closed, and ``bot``
+     then fell 0.37 V below vss at ff_hot (``comparator_stress``, junction margin −67 mV, extracted). MRP
+     and MRN are 3 µm and 1 µm again, which gives a margin of 44 mV at ss_cold and more elsewhere.
+   - Magic's full DRC style stays selected for the GDS output and drops the resistors' urpm layer, so LVS
+     saw two generic poly resistors. The layout script now writes the GDS before the rule check.
+
+   On the extraction the energy per decision at tt fell from 1220 to 992 fJ
+   (``signoff sim signoff/amesar.toml comparator_budget --corner tt``). The drawn clock wiring is now the
+   largest part: 28 fF on ``fia_clkb``, 22 fF on ``share_gate``, 18 fF on ``clkd`` and 11 fF on
+   ``latch_clk``, mostly lanes that run the width of the FIA rows to the clock risers at its right edge.
+   The table gives both columns from the same bench, the schematic one with ``--schematic``.
+
+   ==========================================================  =========  =========
+   Part, after the delay redesign                              Extracted  Schematic
+   ==========================================================  =========  =========
+   Clock inverter and FIA clock (clkb, clkd)                   183 fJ     55 fJ
+   Timing (tap, delay, share gate, latch clock)                247 fJ     54 fJ
+   Quench (fia_clkb)                                           133 fJ     38 fJ
+   Reservoir recharge (top, bot, pair sources)                 135 fJ     66 fJ
+   FIA outputs and share capacitors                            69 fJ      49 fJ
+   StrongARM                                                   99 fJ      39 fJ
+   SR latch, output buffers and done_n                         126 fJ     56 fJ
+   Total                                                       992 fJ     358 fJ
+   ==========================================================  =========  =========
+
 Converter
 ---------
 

@@ -23,16 +23,8 @@ set size {
     MSP2    {nfet_01v8_lvt 1 0.15}
     MSN1    {nfet_01v8_lvt 1 0.15}
     MSN2    {nfet_01v8_lvt 1 0.15}
-    MIP     {pfet_01v8_hvt 1 0.15}
-    MIN     {nfet_01v8 0.5 0.15}
     MIP2    {pfet_01v8_hvt 1 0.15}
     MIN2    {nfet_01v8 0.5 0.15}
-    MIP3    {pfet_01v8_hvt 0.42 0.15}
-    MIN3    {nfet_01v8 0.42 0.15}
-    MIP4    {pfet_01v8_hvt 0.42 0.15}
-    MIN4    {nfet_01v8 0.42 0.15}
-    MIP5    {pfet_01v8_hvt 0.42 0.15}
-    MIN5    {nfet_01v8 0.42 0.15}
     XMT     {nfet_01v8 2 0.15}
     XM1     {nfet_01v8_lvt 2 0.15}
     XM2     {nfet_01v8_lvt 2 0.15}
@@ -44,17 +36,25 @@ set size {
     XM8     {pfet_01v8_hvt 0.42 0.15}
     XM9     {pfet_01v8_hvt 0.42 0.15}
     XM10    {pfet_01v8_hvt 0.42 0.15}
-    LOGICP  {pfet_01v8_hvt 0.84 0.15}
-    LOGICN  {nfet_01v8 0.84 0.15}
+    LOGICP  {pfet_01v8_hvt 0.42 0.15}
+    LOGICN  {nfet_01v8 0.42 0.15}
     CLKP    {pfet_01v8_hvt 0.6 0.15}
     CLKN    {nfet_01v8 0.42 0.15}
-    DELAYP  {pfet_01v8_hvt 0.42 1}
-    DELAYN  {nfet_01v8 0.42 1}
-    FASTP   {pfet_01v8_hvt 0.42 0.15}
+    SHAREP  {pfet_01v8_hvt 0.42 0.15}
+    SHAREN  {nfet_01v8 0.42 0.15}
+    NORP    {pfet_01v8_hvt 0.42 0.15}
+    NORN    {nfet_01v8 0.42 0.15}
     LCLKP   {pfet_01v8_hvt 1 0.15}
     LCLKN   {nfet_01v8 0.5 0.15}
     QUENCHP {pfet_01v8_hvt 1 0.15}
-    QUENCHN {nfet_01v8 0.5 0.15}
+    QUENCHN {nfet_01v8 1 0.15}
+}
+
+# Poly resistors of the clock timing: snake segments, segment length, and the centre x. Both ends of an
+# even snake lie at its bottom edge, which faces the clock rows.
+set resistors {
+    xrtap   {4 7 -5.555}
+    xrdelay {12 7.5 2.605}
 }
 
 # MIM capacitors: size (a square's side, or width and length), centre of the top plate, and whether the
@@ -62,26 +62,25 @@ set size {
 # The generator puts the top plate 0.73 um left of the cell origin and its own metal3 tab on the right,
 # so the mirrored cells face the tab away from their neighbours.
 set mims {
-    CSP     {5.5 -13.6 -8.5 h}
+    CSP     {6.2 -13.6 -8.9 h}
     COP     {{3 2} -8.9 -3.1 h}
     CRES    {8.5 0 -4.6 h}
     CON     {{3 2} 8.9 -3.1 0}
-    CSN     {5.5 13.6 -8.5 0}
-    CDD     {3 20.12 -2.6 0}
+    CSN     {6.2 13.6 -8.9 0}
 }
 
 # Rows from the bottom: type, rail net, tallest device, gate lanes, source and drain lanes.
 # Lane 0 lies next to the devices, nets named together share a lane, and an empty entry leaves a lane
 # free. A shield lane is tied to the rail.
 set rows {
-    fia_n   {n vss 2 {{inp fia_clk} {inn clkdb} {shield clkdd} clkb_f clkd clkddb} {{sn sp clkb_f clkd clkdb clkdd clkddb} {shield bot} {fia_outp sharep sharen} fia_outn shield}}
-    fia_p   {p vdda 2 {{inp fia_clk} {inn clkdb} {shield clkdd} clkd clkb_f} {{sp clkb_f clkd clkdb clkdd clkddb} {shield top} {fia_outp sharep sharen} fia_outn shield vref}}
+    fia_n   {n vss 2 {inp inn shield fia_clkb clkd share_gate} {{sn sp clkd} {shield bot} {fia_outp sharep sharen} fia_outn shield}}
+    fia_p   {p vdda 2 {inp inn shield clkd fia_clkb} {{sp clkd} {shield top} {fia_outp sharep sharen} fia_outn shield vref}}
     arm_n   {n vss 2 {{fia_outp fia_outn} shield {} latp latn {} shield latch_clk} {{xn xp} tail {latn latp}}}
     arm_p   {p vdda 1 {latch_clk shield {} latp latn {} shield} {{xn xp} {latn latp}}}
-    sr_n    {n vss 0.84 {{latn_inv set_n reset_n latp_inv} {latn qb latp} q} {{latn_inv set_n q done qb reset_n latp_inv} {nq nd nqb}}}
-    sr_p    {p vdda 0.84 {{latn_inv set_n reset_n latp_inv} {latn qb latp} q} {{latn_inv set_n q done qb reset_n latp_inv}}}
-    clock_n {n vss 0.5 {{clk delay1 delay2 done} clkb} {{clkb delay1 delay2 latch_clk fia_clk}}}
-    clock_p {p vdda 1 {{clk delay1 delay2 done} clkb} {{clkb delay1 delay2} {latch_clk fia_clk}}}
+    sr_n    {n vss 0.42 {{latn_inv latp_inv} {latn qb latp} q {set_n reset_n}} {{latn_inv set_n q done_n qb reset_n latp_inv} {nq nqb}}}
+    sr_p    {p vdda 0.42 {{latn_inv latp_inv} {latn qb latp} q {set_n reset_n}} {{latn_inv set_n q done_n qb reset_n latp_inv}}}
+    clock_n {n vss 1 {clk {tap share_b delay done_n latch_en latch_clk_b} clkb} {{clkb share_b latch_clk} {latch_en latch_clk_b} share_gate fia_clkb}}
+    clock_p {p vdda 1 {clk {tap share_b delay done_n latch_en latch_clk_b} clkb} {{clkb share_b latch_clk} {latch_en latch_clk_b} share_gate fia_clkb}}
 }
 
 # Shield spans and the places where each row ties its shields to the rail. A trim (x, bottom and top
@@ -96,27 +95,23 @@ set shields {
 
 # Devices: row, instance, size, share of the width, centre x, then gate, left and right nets
 set devices {
-    fia_n MSP2  MSP2 1 -7.8 clkddb sharep midp
+    fia_n MSP2  MSP2 1 -7.8 share_gate sharep midp
     fia_n MSP1  MSP1 1 -6.5 clkd midp fia_outp
-    fia_n MOP   MOP 1 -5.2 clkb_f vss fia_outp
+    fia_n MOP   MOP 1 -5.2 fia_clkb vss fia_outp
     fia_n DN1   MNP 2 -3.95 vss vss vss
     fia_n MNPa  MNP 2 -2.37 inp fia_outn sn
     fia_n MNNa  MNN 2 -0.79 inn sn fia_outp
     fia_n MNNb  MNN 2 0.79 inn fia_outp sn
     fia_n MNPb  MNP 2 2.37 inp sn fia_outn
     fia_n DN2   MNP 2 3.95 vss vss vss
-    fia_n MON   MON 1 5.2 clkb_f fia_outn vss
+    fia_n MON   MON 1 5.2 fia_clkb fia_outn vss
     fia_n MSN1  MSN1 1 6.5 clkd fia_outn midn
-    fia_n MSN2  MSN2 1 7.8 clkddb midn sharen
-    fia_n MCN   MCN 1 10.8 clkb_f sn vss
+    fia_n MSN2  MSN2 1 7.8 share_gate midn sharen
+    fia_n MCN   MCN 1 10.8 fia_clkb sn vss
     fia_n MTN   MTN 1 12.1 clkd sn bot
-    fia_n MRN   MRN 1 13.4 clkb_f bot vss
-    fia_n MCP   MCP 1 14.7 clkb_f vss sp
-    fia_n MIN   MIN 1 16.0 fia_clk vss clkb_f
-    fia_n MIN2  MIN2 1 17.3 clkb_f vss clkd
-    fia_n MIN3  MIN3 1 18.6 clkd vss clkdb
-    fia_n MIN4  MIN4 1 19.9 clkdb vss clkdd
-    fia_n MIN5  MIN5 1 21.2 clkdd vss clkddb
+    fia_n MRN   MRN 1 13.4 fia_clkb bot vss
+    fia_n MCP   MCP 1 14.7 fia_clkb vss sp
+    fia_n MIN2  MIN2 1 16.0 fia_clkb vss clkd
 
     fia_p MAP   MAP 1 -7.8 clkd sharep vref
     fia_p DP1   MPP 2 -3.95 vdda vdda vdda
@@ -126,14 +121,10 @@ set devices {
     fia_p MPPb  MPP 2 2.37 inp sp fia_outn
     fia_p DP2   MPP 2 3.95 vdda vdda vdda
     fia_p MAN   MAN 1 7.8 clkd vref sharen
-    fia_p MTP   MTP 1 10.8 clkb_f sp top
+    fia_p MTP   MTP 1 10.8 fia_clkb sp top
     fia_p MRPa  MRP 2 12.1 clkd top vdda
     fia_p MRPb  MRP 2 13.4 clkd vdda top
-    fia_p MIP   MIP 1 16.0 fia_clk vdda clkb_f
-    fia_p MIP2  MIP2 1 17.3 clkb_f vdda clkd
-    fia_p MIP3  MIP3 1 18.6 clkd vdda clkdb
-    fia_p MIP4  MIP4 1 19.9 clkdb vdda clkdd
-    fia_p MIP5  MIP5 1 21.2 clkdd vdda clkddb
+    fia_p MIP2  MIP2 1 16.0 fia_clkb vdda clkd
 
     arm_n XM3   XM3 1 -2.6 latp latn xn
     arm_n XM1   XM1 1 -1.3 fia_outp xn tail
@@ -152,8 +143,8 @@ set devices {
     sr_n XM26   LOGICN 1 -6.0 latn_inv set_n vss
     sr_n XM13   LOGICN 1 -3.9 set_n q nq
     sr_n XM14   LOGICN 1 -2.6 qb nq vss
-    sr_n XM21   LOGICN 1 -0.65 set_n done nd
-    sr_n XM22   LOGICN 1 0.65 reset_n nd vss
+    sr_n XM21   LOGICN 1 -0.65 latn_inv vss done_n
+    sr_n XM22   LOGICN 1 0.65 latp_inv done_n vss
     sr_n XM18   LOGICN 1 2.6 q vss nqb
     sr_n XM17   LOGICN 1 3.9 reset_n nqb qb
     sr_n XM30   LOGICN 1 6.0 latp_inv vss reset_n
@@ -163,38 +154,44 @@ set devices {
     sr_p XM25   LOGICP 1 -6.0 latn_inv set_n vdda
     sr_p XM11   LOGICP 1 -3.9 set_n q vdda
     sr_p XM12   LOGICP 1 -2.6 qb vdda q
-    sr_p XM19   LOGICP 1 -0.65 set_n done vdda
-    sr_p XM20   LOGICP 1 0.65 reset_n vdda done
+    sr_p XM19   LOGICP 1 -0.65 latn_inv vdda nd
+    sr_p XM20   LOGICP 1 0.65 latp_inv nd done_n
     sr_p XM16   LOGICP 1 2.6 q qb vdda
     sr_p XM15   LOGICP 1 3.9 reset_n vdda qb
     sr_p XM29   LOGICP 1 6.0 latp_inv vdda reset_n
     sr_p XM27   LOGICP 1 7.8 latp vdda latp_inv
 
-    clock_n xclk_n       CLKN 1 -7.4 clk vss clkb
-    clock_n xdelay1_n    CLKN 1 -6.1 clkb vss delay1
-    clock_n xdelay2_n    DELAYN 1 -4.4 delay1 vss delay2
-    clock_n xlatch_clk_n LCLKN 1 -0.65 delay2 vss latch_clk
-    clock_n xquench_n1   QUENCHN 1 1.6 clkb fia_clk vss
-    clock_n xquench_n2   QUENCHN 1 2.9 done vss fia_clk
+    clock_n xclk_n        CLKN 1 -7.4 clk vss clkb
+    clock_n xshare_b_n    SHAREN 1 -6.1 tap vss share_b
+    clock_n xshare_n      SHAREN 1 -4.8 share_b vss share_gate
+    clock_n xlatch_en_n1  NORN 1 -3.2 clkb vss latch_en
+    clock_n xlatch_en_n2  NORN 1 -1.9 delay latch_en vss
+    clock_n xquench_n1    QUENCHN 1 1.0 clk fia_clkb quench
+    clock_n xquench_n2    QUENCHN 1 2.3 done_n quench vss
+    clock_n xlatch_clk_b_n SHAREN 1 3.6 latch_en vss latch_clk_b
+    clock_n xlatch_clk_n  LCLKN 1 4.9 latch_clk_b vss latch_clk
 
-    clock_p xclk_p       CLKP 1 -7.4 clk vdda clkb
-    clock_p xdelay1_p    DELAYP 1 -5.7 clkb vdda delay1
-    clock_p xdelay2_p    FASTP 1 -4.0 delay1 vdda delay2
-    clock_p xlatch_clk_p LCLKP 1 -0.65 delay2 vdda latch_clk
-    clock_p xquench_p1   QUENCHP 1 1.6 clkb vdda quench
-    clock_p xquench_p2   QUENCHP 1 2.9 done quench fia_clk
+    clock_p xclk_p        CLKP 1 -7.4 clk vdda clkb
+    clock_p xshare_b_p    SHAREP 1 -6.1 tap vdda share_b
+    clock_p xshare_p      SHAREP 1 -4.8 share_b vdda share_gate
+    clock_p xlatch_en_p1  NORP 1 -3.2 clkb vdda latch_en_mid
+    clock_p xlatch_en_p2  NORP 1 -1.9 delay latch_en_mid latch_en
+    clock_p xquench_p1    QUENCHP 1 1.0 clk vdda fia_clkb
+    clock_p xquench_p2    QUENCHP 1 2.3 done_n fia_clkb vdda
+    clock_p xlatch_clk_b_p SHAREP 1 3.6 latch_en vdda latch_clk_b
+    clock_p xlatch_clk_p  LCLKP 1 4.9 latch_clk_b vdda latch_clk
 }
 
 # Nets joined by a short metal1 strap above their devices instead of a lane
-set straps {fia_n midp fia_n midn clock_p quench}
+set straps {fia_n midp fia_n midn sr_p nd clock_n quench clock_p latch_en_mid}
 
 # Lanes made symmetric about x = 0 out to the core's edge, so that a lane crossing a twin riser also
 # crosses its mirror image
 set core_edge 10.5
 set symmetric {
-    fia_n.g {clkb_f clkd clkddb}
+    fia_n.g {fia_clkb clkd share_gate}
     fia_n.s {sn}
-    fia_p.g {clkd clkb_f}
+    fia_p.g {clkd fia_clkb}
     fia_p.s {sp vref}
     arm_n.g {latch_clk}
     arm_p.g {latch_clk}
@@ -221,12 +218,9 @@ set risers {
     top       15.45 {2.1 fia_p.s}
     bot       12.75 {2.8 fia_n.s}
     sp        14.5  {fia_n.s fia_p.s}
-    fia_clk   22.6  {fia_n.g fia_p.g clock_n.s clock_p.s}
-    clkb_f    16.22 {fia_n.s fia_n.g fia_p.g fia_p.s}
-    clkd      17.52 {fia_n.s fia_n.g fia_p.g fia_p.s}
-    clkdb     18.82 {fia_n.s fia_n.g fia_p.g fia_p.s}
-    clkdd     20.12 {0.5 fia_n.s fia_n.g fia_p.g fia_p.s}
-    clkddb    21.42 {fia_n.s fia_n.g fia_p.s}
+    clkd      16.22 {fia_n.s fia_n.g fia_p.g fia_p.s}
+    fia_clkb  17.52 {fia_n.g fia_p.g clock_n.s clock_p.s}
+    share_gate 18.82 {fia_n.g clock_n.s clock_p.s}
     xn        -3.2  {arm_n.s arm_p.s}
     xp        3.2   {arm_n.s arm_p.s}
     latn      -4.5  {arm_n.s arm_n.g arm_p.g arm_p.s sr_n.g sr_p.g}
@@ -235,14 +229,17 @@ set risers {
     latn_inv  -6.9  {sr_n.g sr_n.s sr_p.g sr_p.s}
     set_n     -5.3  {sr_n.g sr_n.s sr_p.g sr_p.s}
     q         -3.25 {sr_n.g sr_n.s sr_p.g sr_p.s}
-    done      1.3   {sr_n.s sr_p.s clock_n.g clock_p.g}
+    done_n    1.3   {sr_n.s sr_p.s clock_n.g clock_p.g}
     qb        3.25  {sr_n.g sr_n.s sr_p.g sr_p.s}
     reset_n   5.3   {sr_n.g sr_n.s sr_p.g sr_p.s}
     latp_inv  6.9   {sr_n.g sr_n.s sr_p.g sr_p.s}
     clk       -8.2  {clock_n.g clock_p.g}
     clkb      -6.8  {clock_n.g clock_n.s clock_p.g clock_p.s}
-    delay1    -5.5  {clock_n.g clock_n.s clock_p.g clock_p.s}
-    delay2    -2.2  {clock_n.g clock_n.s clock_p.g clock_p.s}
+    tap       -6.1  {clock_n.g clock_p.g}
+    share_b   -5.4  {clock_n.g clock_n.s clock_p.g clock_p.s}
+    delay     -1.2  {clock_n.g clock_p.g}
+    latch_en  3.0   {clock_n.g clock_n.s clock_p.g clock_p.s}
+    latch_clk_b 4.3 {clock_n.g clock_n.s clock_p.g clock_p.s}
 }
 
 # Row geometry
@@ -417,8 +414,11 @@ foreach key [array names strap_columns] {
     rect m1 [expr {[tcl::mathfunc::min {*}$columns] - 0.115}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$columns] + 0.115}] [expr {$y + 0.13}]
 }
 
-# Draw the risers, with the delay capacitors' landing above the top row
-set cap_landing [expr {$y_top + 0.5}]
+# Landings above the top row, where the resistor ends join their risers on metal2
+set landing [dict create tap [expr {$y_top + 0.7}] delay [expr {$y_top + 1.3}]]
+set resistor_base [expr {$y_top + 2.3}]
+
+# Draw the risers
 foreach {net x channels} $risers {
     set ys {}
     foreach channel $channels {
@@ -428,7 +428,11 @@ foreach {net x channels} $risers {
         via2 $x $track($channel.$net)
         reach $channel.$net $x
     }
-    if {$net in {delay1 delay2}} {lappend ys $cap_landing}
+    if {[dict exists $landing $net]} {
+        lappend ys [dict get $landing $net]
+        via2 $x [dict get $landing $net]
+    }
+    if {$net eq "clkb"} {lappend ys [expr {$resistor_base + 1.0}]}
     rect m3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
 }
 
@@ -508,18 +512,50 @@ foreach {inst spec} $mims {
     capacitor $inst {*}$spec
 }
 
-# Delay capacitors above the clock rows, far enough above the risers for the MIM spacing rule.
-# They grow upwards from a fixed bottom edge; cap_top is the top edge of their plates.
-set delay_length 4
-set cap_y [expr {$cap_landing + 3.1}]
-set cap_top [expr {$cap_y - 1.5 + $delay_length}]
-set delay_centre [expr {$cap_y + ($delay_length - 3) / 2.0}]
-capacitor xcdelay1 [list 3 $delay_length] -6.5 $delay_centre 180
-capacitor xcdelay2 [list 3 $delay_length] -1.3 $delay_centre v
-foreach {x} {-5.5 -2.2} {
-    via3 $x $cap_landing
-    rect m4 [expr {$x - 0.2}] $cap_landing [expr {$x + 0.2}] $cap_y
+# Clock timing resistors above the clock rows, their bottom edges level
+proc resistor_end {x y} {
+    rect li [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 0.175}] [expr {$y + 0.3}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.2}] [expr {$x + 0.145}] [expr {$y + 0.2}]
 }
+set ends {}
+foreach {inst spec} $resistors {
+    lassign $spec segments length x
+    set cell [generate sky130_fd_pr__res_xhigh_po_0p35 "w 0.35 l $length nx $segments snake 1 guard 0"]
+    set width [expr {0.35 + ($segments - 1) * 0.83}]
+    set height [expr {$length + 2.68}]
+    place $inst $cell $x [expr {$resistor_base + $height / 2.0}]
+    set plate_top [expr {$resistor_base + $height}]
+    set offset [expr {$width / 2.0 - 0.175}]
+    dict set ends $inst [list [expr {$x - $offset}] [expr {$x + $offset}]]
+    set resistor_top($inst) $plate_top
+    lappend plate_edges [expr {$x - $width / 2.0 - 0.5}] [expr {$x + $width / 2.0 + 0.5}]
+}
+set cap_top [tcl::mathfunc::max {*}[lmap inst [dict keys $resistors] {set resistor_top($inst)}]]
+set end_y [expr {$resistor_base + 1.0}]
+lassign [dict get $ends xrtap] tap_left tap_right
+lassign [dict get $ends xrdelay] delay_left delay_right
+
+# clkb rises straight into the left end of the tap resistor
+resistor_end $tap_left $end_y
+via1 $tap_left $end_y
+via2 $tap_left $end_y
+
+# Join the tap between the two resistors on metal1 and bring it down to its landing
+resistor_end $tap_right $end_y
+resistor_end $delay_left $end_y
+rect m1 [expr {$tap_right - 0.145}] [expr {$end_y - 0.2}] [expr {$delay_left + 0.145}] [expr {$end_y + 0.2}]
+set y [dict get $landing tap]
+rect m1 [expr {$tap_right - 0.145}] [expr {$y - 0.18}] [expr {$tap_right + 0.145}] $end_y
+via1 $tap_right $y
+rect m2 -6.1 [expr {$y - 0.14}] $tap_right [expr {$y + 0.14}]
+
+# Bring the far end of the delay resistor down to its landing
+resistor_end $delay_right $end_y
+set y [dict get $landing delay]
+rect m1 [expr {$delay_right - 0.145}] [expr {$y - 0.18}] [expr {$delay_right + 0.145}] $end_y
+via1 $delay_right $y
+rect m2 -1.2 [expr {$y - 0.14}] $delay_right [expr {$y + 0.14}]
 
 # Rails and taps, with the vss spine on the left and the vdda spine on the right
 set left_edge [tcl::mathfunc::min {*}[lmap row [dict keys $rows] {set row_left($row)}] {*}[lmap {key left right y} $spans {set left}] {*}$plate_edges]
@@ -578,23 +614,11 @@ foreach x {-3.0 3.0} {
 rect m4 -12.75 2.6 12.75 3.0
 via3 12.75 2.8
 
-# Bring the share pulse capacitor up to its riser
-rect m4 19.92 -2.6 20.32 0.5
-via3 20.12 0.5
-
 # Join the bottom plates at vss along the foot of the capacitors
-rect m3 $spine_x(vss) -12.45 19.4 -11.45
+rect m3 $spine_x(vss) -12.45 11.0 -11.45
 rect m3 -8.2 -12.45 -7.2 -4.3
 rect m3 7.2 -12.45 8.2 -4.3
-rect m3 18.6 -12.45 19.4 -4.3
 via2 $spine_x(vss) -11.95
-
-# Join the delay capacitors' bottom plates to the vss spine above them
-set foot [expr {$cap_top + 1.4}]
-rect m3 $spine_x(vss) $foot -2.1 [expr {$foot + 0.5}]
-rect m3 -8.0 [expr {$cap_top + 0.2}] -7.4 [expr {$foot + 0.5}]
-rect m3 -2.7 [expr {$cap_top + 0.2}] -2.1 [expr {$foot + 0.5}]
-via2 $spine_x(vss) [expr {$foot + 0.25}]
 
 # Label the ports on metal
 proc pin {name layer x1 y1 x2 y2} {
@@ -616,7 +640,13 @@ foreach net {vss vdda} {
     pin $net m2 [expr {$spine_x($net) - 0.25}] 0 [expr {$spine_x($net) + 0.25}] 0.5
 }
 
-# Check the rules and write the GDS
+# Write the GDS before the rule check, whose full style drops the resistors' urpm layer from the output
+select top cell
+file mkdir [file dirname $gds_path]
+gds write $gds_path
+puts "layout: wrote $gds_path"
+
+# Check the rules
 select top cell
 drc on
 drc style drc(full)
@@ -630,7 +660,4 @@ if {$errors > 0} {
         puts "layout: [llength $boxes] x $rule, first at $first"
     }
 }
-file mkdir [file dirname $gds_path]
-gds write $gds_path
-puts "layout: wrote $gds_path"
 quit -noprompt

@@ -265,7 +265,7 @@ def transient_deck(header, netlist, pairs, common_modes):
                   f"Rclk_{tag} clk_src_{tag} clk_{tag} 50",
                   f"xdut_{tag} inp_{tag} inn_{tag} clk_{tag} vref outp_{tag} outn_{tag} vdda 0 comparator",
                   f"Cout_p_{tag} outp_{tag} 0 6f", f"Cout_n_{tag} outn_{tag} 0 6f"]
-        saves += [f"v({node(net, tag)})" for net in ["inp", "outp", "done", *watched] if node(net, tag) != "0"]
+        saves += [f"v({node(net, tag)})" for net in ["inp", "outp", "done_n", *watched] if node(net, tag) != "0"]
     # Tighten the tolerances as the comparator rig does. With the defaults the latch resolved against a 10 mV
     # FIA output at tt.
     lines += [".options reltol=1e-5 vntol=1e-7 abstol=1e-13", ".save " + " ".join(dict.fromkeys(saves)), ".control", "set num_threads=1", "tran 0.02n 720n 0 0.1n",
@@ -277,11 +277,11 @@ def transient_deck(header, netlist, pairs, common_modes):
             return "0" if node(net, tag) == "0" else f"v({node(net, tag)})"
 
         # Read the gain as the slope between the -1 and +1 mV decisions, and the end of the second
-        # decision from the latch's done flag, so that an offset from mismatch moves neither.
+        # decision from the latch's done_n flag, so that an offset from mismatch moves neither.
         lines += [f"meas tran t_fia_{tag} when {v(pairs['fia_clock'])}=$&half rise=1 from=670n",
                   f"meas tran t_latch_{tag} when {v(pairs['latch_clock'])}=$&half rise=1 from=670n",
                   f"meas tran t_latch_first_{tag} when {v(pairs['latch_clock'])}=$&half rise=1 from=50n to=400n",
-                  f"meas tran t_end_{tag} when v({node('done', tag)})=$&half rise=1 from=$&t_latch_{tag}",
+                  f"meas tran t_end_{tag} when v({node('done_n', tag)})=$&half fall=1 from=$&t_latch_{tag}",
                   f"let fia_diff_{tag} = {v(out_inn)} - {v(out_inp)}",
                   f"meas tran fia_diff_first_{tag} find fia_diff_{tag} at=$&t_latch_first_{tag}",
                   f"meas tran fia_diff_at_{tag} find fia_diff_{tag} at=$&t_latch_{tag}",
