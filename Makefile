@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS)) build/netlist/comparator.spice
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout pex layout-png comp budget adc sampler model sndr datasheet corners mc unit signoff test clean
+.PHONY: all netlist layout pex layout-png comp budget adc transitions sampler model sndr datasheet corners mc unit signoff test clean
 
 all: netlist rtl layout build/model/tb_convert.vvp
 
@@ -54,11 +54,16 @@ comp: netlist
 
 # Split the extracted comparator's energy per decision by part at typical
 budget: layout netlist
-	signoff sim $(MAIN) comparator_budget --corner tt
+	signoff sim signoff/analysis/comparator.toml comparator_budget --corner tt
 
 # Run the whole converter on eight DC inputs at typical
 adc: all
 	signoff sim $(MAIN) adc_dc --corner tt
+
+# Search the major transitions of the whole converter with five mismatch samples at slow and cold
+TRANSITIONS_JOBS ?= 2
+transitions: all
+	signoff sim $(MAIN) adc_transitions --corner ss_cold --samples 5 -j $(TRANSITIONS_JOBS)
 
 # Run the sampler bench at typical
 sampler: netlist
@@ -93,10 +98,11 @@ mc: all
 	$(MC_COMMAND) 2>&1 | tee build/signoff/mc.log || true
 	python3 scripts/sim_summary.py mc build/signoff/mc --command "$(MC_COMMAND)" --document doc/mc.rst
 
-# Run each block's shortest bench and the DC line at the skewed corners and the crossings, into doc/corners.rst
+# Run each block's shortest bench, the comparator's stress bench and the DC line at the skewed corners and the
+# crossings, into doc/corners.rst
 CORNERS := sf,fs,ss_hot_low,ff_hot_low,ss_cold_high,ff_cold_high,ff_hot_rc_high,ss_cold_rc_low
 CORNERS_JOBS ?= 6
-CORNERS_COMMAND = signoff sim signoff/corners/amesar_corners.toml comparator sampler dac_settle adc_dc --corner $(CORNERS) --samples 0 -j $(CORNERS_JOBS) --out build/signoff/corners
+CORNERS_COMMAND = signoff sim signoff/corners/amesar_corners.toml comparator comparator_stress sampler dac_settle adc_dc --corner $(CORNERS) --samples 0 -j $(CORNERS_JOBS) --out build/signoff/corners
 corners: all
 	@mkdir -p build/signoff
 	$(CORNERS_COMMAND) 2>&1 | tee build/signoff/corners.log || true

@@ -319,8 +319,9 @@ spiceprefix=X
 C {lab_pin.sym} 3220 -210 0 0 {name=l1029 lab=sharep}
 C {lab_pin.sym} 3180 -240 0 1 {name=l1030 lab=clkd}
 C {lab_pin.sym} 3220 -270 0 0 {name=l1031 lab=vref}
-C {lab_pin.sym} 3220 -240 0 0 {name=l1032 lab=vdda}
-T {Charges the share capacitor to vref in reset. On in power-down, so L 0.15 is allowed} 3260 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 -240 0 0 {name=l1032 lab=vref}
+T {Charges the share capacitor to vref in reset. On in power-down, so L 0.15 is allowed.
+The n-well is on vref, so that vref may rise before vdda} 3260 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MAN
 W=0.42
 L=0.15
@@ -338,7 +339,7 @@ spiceprefix=X
 C {lab_pin.sym} 3220 30 0 0 {name=l1033 lab=sharen}
 C {lab_pin.sym} 3180 0 0 1 {name=l1034 lab=clkd}
 C {lab_pin.sym} 3220 -30 0 0 {name=l1035 lab=vref}
-C {lab_pin.sym} 3220 0 0 0 {name=l1036 lab=vdda}
+C {lab_pin.sym} 3220 0 0 0 {name=l1036 lab=vref}
 T {Matched to MAP} 3260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -240 0 0 {name=MSP1
 W=1

@@ -193,11 +193,30 @@ Offset change over CM with mismatch
    The pair stays at 3.5/0.5 and 3/0.5, and the row is pending. ``make mc`` reads a mean change of 0.76 mV
    and a sigma of 0.59 mV over 30 samples, 8 of them above 1 mV (``doc/mc.rst``).
 
+   The first two decisions are made at CM 0.9 and 0.6 V and the rest lower, so the change moves the
+   transitions to codes 256, 512 and 768 against the codes beside them. The ``adc_transitions`` bench
+   searches each of these transitions down to two inputs 0.5 LSB apart. On the same five samples it reads
+   a step of 2 at tt (sample 2, 511 to 513) and of 3 at ss_cold (sample 2, 511 to 514, so codes 512 and
+   513 are missing, with 255 to 257 and 767 to 769 beside them), where the FIA gain at CM 0.3 V is lowest
+   (``signoff sim signoff/amesar.toml adc_transitions --corner ss_cold --samples 5``, extracted). A code
+   narrower than half an LSB reads as a step of 2 only when the pair straddles it. Samples 1, 3 and 5 at
+   ss_cold have such a code next to 512 and read 2, 1 and 2, where an earlier start of the search read
+   1, 2 and 2. These figures are from the comparator before its latch-clock redesign.
+
+   The redesigned comparator (see Latch-clock delay without MIM loads) changes its trip point over CM by
+   at most 0.50 mV at tt, 0.95 mV at ss_cold and 0.72 mV at ff_hot over the same five samples
+   (``signoff sim signoff/amesar.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5``,
+   extracted). Its share pulse ends at a fixed point of the delay line instead of three inverters and a
+   MIM after the clock, and its larger share capacitors start the FIA outputs higher. The change is sensitive to how the share pulse ends. Two redrawings that moved
+   the share-gate and clock lanes of the FIA rows and the clock rows, with the same circuit, raised the
+   worst change at ss_cold to 4.44 and 3.56 mV (see the energy attempts below).
+
 Energy by part
-   Before the energy redesign, the ``comparator_budget`` bench split the energy per decision at tt into
-   the parts below (``signoff sim signoff/amesar.toml comparator_budget --corner tt``, extracted, and the
-   same with ``--schematic``). Each supply terminal reaches its supply through a meter of its part, a
-   transistor by the net on its drain or source and a capacitor by its other plate.
+   Before the energy redesign, the ``comparator_budget`` bench split the energy per decision at tt into the
+   parts below (``signoff sim signoff/analysis/comparator.toml comparator_budget --corner tt``, extracted, and
+   the same with ``--schematic``; the bench was then in ``signoff/amesar.toml``). Each supply terminal reaches
+   its supply through a meter of its part, a transistor by the net on its drain or source and a capacitor by
+   its other plate.
 
    ==========================================================  =========  =========
    Part                                                        Extracted  Schematic
@@ -244,12 +263,19 @@ Latch-clock delay without MIM loads
      saw two generic poly resistors. The layout script now writes the GDS before the rule check.
 
    On the extraction the energy per decision at tt fell from 1220 to 992 fJ
-   (``signoff sim signoff/amesar.toml comparator_budget --corner tt``). The drawn clock wiring is now the
+   (``signoff sim signoff/analysis/comparator.toml comparator_budget --corner tt``). The drawn clock wiring is now the
    largest part: 28 fF on ``fia_clkb``, 22 fF on ``share_gate``, 18 fF on ``clkd`` and 11 fF on
    ``latch_clk``, mostly lanes that run the width of the FIA rows to the clock risers at its right edge.
    The table gives both columns from the same bench, the schematic one with ``--schematic``.
+   Two further attempts redrew only the wiring. Reordering the FIA rows' clock lanes so that no two clocks
+   of opposite phase lie side by side, with an empty lane between ``clkd`` and the others, and joining the
+   clock rows' NMOS and PMOS drains of ``fia_clkb`` and ``share_gate`` by short risers so that one lane
+   each runs to the right edge, gave 939 fJ at tt. The same without the empty lane gave 961 fJ. Both raised
+   the offset change over CM at ss_cold to 4.44 and 3.56 mV (five samples, extracted), against 0.95 mV,
+   because the share gate's edge, on a 22 fF lane driven by a minimum inverter, moved with its neighbours.
+   The drawing stays at 992 fJ.
 
-   ==========================================================  =========  =========
+   ==========================================================  =========  ==
    Part, after the delay redesign                              Extracted  Schematic
    ==========================================================  =========  =========
    Clock inverter and FIA clock (clkb, clkd)                   183 fJ     55 fJ
@@ -261,6 +287,65 @@ Latch-clock delay without MIM loads
    SR latch, output buffers and done_n                         126 fJ     56 fJ
    Total                                                       992 fJ     358 fJ
    ==========================================================  =========  =========
+=======
+Reservoir plates over the accepted input range
+   An input CM of 0.8 to 1.0 V with pins anywhere from 0 V to vdda puts the comparator at CM 0.2 to 1.0 V
+   and at inputs on the rails, and ``comparator_stress`` now covers these cases. On the schematic the top
+   plate reaches vdda + 0.37 V at CM 1.0 V at ss_cold, and the bottom plate falls to −0.35 V at CM 0.2 V
+   at ss, 0 C, 1.98 V. The two extremes lie 0.8 V plus the shared reservoir voltage apart, which is
+   vdda + 0.62 V at ss_cold and vdda + 0.57 to 0.60 V at the other corners. A switch from a plate to a rail
+   in a rail well allows vdda + 0.6 V, so no split of the reservoir between the two halves of the pair keeps
+   the recharge switches, the clears of ``sp`` and ``sn`` and the pair within 0.3 V of forward bias. Every
+   diffusion on a plate needs a well that follows that plate.
+
+   Three designs were tried on the schematic (``signoff sim signoff/amesar.toml comparator_stress
+   comparator --corner tt,ss_cold,ff_hot --schematic``, which also runs the rows' crossings). The table
+   gives the junction margin and the least gate or drain-source margin in millivolts at tt, ss_cold,
+   ff_hot and ss and ff at 0 C, 1.98 V, then the least FIA gain over every corner and the hot low-supply
+   crossings, the slowest decision and the energy at tt.
+
+   =================================  ============================  ============================  ====  ========  ======
+   Design                             Junction margin (mV)          Gate margin (mV)              Gain  Decision  Energy
+   =================================  ============================  ============================  ====  ========  ======
+   Present                            3, −68, −26, −50, −24         −197, −263, −225, −249, −224  9.01  12.09 ns  641 fJ
+   5 V tail switches                  −8, −140, 2, −29, 1           −185, −322, −100, −106, −120  7.14  12.43 ns  659 fJ
+   Plate-tied wells                   −170, −221, −138, −113, −134  −186, −199, −151, −191, −177  0.79  25.81 ns  719 fJ
+   Tail gates driven from the plates  −62, −23, −120, −124, −110    −282, −265, −303, −336, −306  8.04  13.55 ns  647 fJ
+   =================================  ============================  ============================  ====  ========  ======
+
+   The 5 V tail switches (pfet_g5v0d10v5 in an n-well on ``top``, nfet_g5v0d10v5, both 4/0.5) remove the
+   tails' oxide stress. The wider drop of the 5 V PMOS then lifts ``top`` further at ss_cold, so MRP's
+   drain is forward biased by 0.44 V at CM 1.0 V, and the clear MCP sees 2.04 V from drain to source.
+
+   The plate-tied wells put the pair, both tails and MCN in one deep n-well island with its n-well on
+   ``top`` and its p-well on ``bot``, with MCP and the plate halves of the recharge switches as 5 V
+   devices. Each recharge switch became two switches in series whose middle node a keeper holds at the far
+   rail while the switch is open. Left floating, the middle nodes were kicked past the rails by the clock
+   edges (−0.37 and 2.26 V at tt). With keepers, the rail half discharged the middle node before the plate
+   half conducted at the quench edge, and the plate half's diffusion was forward biased by 0.47 V at tt.
+   The FIA gain at CM 0.3 V fell to 0.8 to 1.5 at every corner but ss_cold, because the island's
+   capacitance to the substrate (about 45 fF estimated) and the pair's body on its own plate lifted the
+   output CM at the latch clock from 0.96 to 1.35 V at tt. With the island's capacitance alone the gain at
+   tt was 14.8, and with the pair's body alone 11.5.
+
+   Driving the tail gates from inverters on the plates moves the stress into those inverters, whose gates
+   sit on rail clocks (2.18 V gate to source at tt).
+
+   These trials ran on the schematic of the comparator before its latch-clock redesign (MIM delays). On
+   the redrawn comparator the extraction reads a junction margin of 9.6, −30.6 and −14.0 mV at tt, ss_cold
+   and ff_hot, and a gate or drain-source margin of −196, −232 and −209 mV (``signoff sim
+   signoff/amesar.toml comparator_stress --corner tt,ss_cold,ff_hot``). The worst devices are the same
+   plate switches: MRN's source below vss at CM 0.2 V, MTP's drain on the top plate at ss_cold, MTN's gate
+   to drain and the ``sp`` clear MCP's drain to source (2.05 V at tt).
+
+Supply order
+   MAP and MAN have their source on vref. With their n-well on vdda, a reference that rose before vdda
+   forward biased that well by 1.17 V and drew 295 µA through the reference's 100 Ω at tt
+   (``comparator_power_up``, schematic). Their n-well is now on vref, drawn as two islands with their own
+   taps on the source column, 1.3 µm from the row's vdda well. On the extraction, with each supply ramped
+   over 1 µs, vref draws at most 1.74 µA when it rises first and 2.07 µA when vdda does, and the least
+   junction margin is 184 mV (``signoff sim signoff/amesar.toml comparator_power_up --corner
+   tt,ss_cold,ff_hot``).
 
 Converter
 ---------

@@ -252,3 +252,74 @@ and run at tt, and the SNDR bench with five mismatch samples at tt.
      - erodes margin (CI time)
      - Relative tolerance 1e-4 in that deck (142 s to 75 s with the same trip points).
      - Wall time of a whole CI run, recorded in the README.
+
+Review of the drawn comparator, the model and the datasheet
+-----------------------------------------------------------
+
+The converter with its comparator drawn and extracted, the model, the logic flow and the datasheet were read
+netlist by netlist and run again outside CI: a fresh clone's CI run, the comparator bench on the extraction
+with its node capacitances summed per net, the comparator stress bench at ss, 0 C, 1.98 V with the inputs
+moved below CM 0.3 V, and a second set of DC inputs with five mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - The reservoir plates leave the rails further as the input CM falls: ``bot`` reached −390 mV at CM
+       0.15 V at ss, 0 C, 1.98 V, and an input CM of 0.8 V ends a conversion at CM 0.2 V. The stress bench
+       was not run at the cold high-supply crossings.
+     - erodes margin
+     - The README and the datasheet state the accepted input CM, 0.8 to 1.0 V with pins anywhere from 0 V
+       to vdda. No design tried keeps every plate switch within its ratings there, so the rows are pending.
+     - ``comparator_stress`` with cases at CM 0.2 and 1.0 V, over range and at the rails, at every corner
+       (``comparator_junctions``, ``comparator_gates``) and at the cold high-supply crossings
+       (``comparator_junctions_cold_high_supply``, ``comparator_gates_cold_high_supply``).
+   * - R18
+     - The gate row's analysis assumed thin-oxide tail switches driven from the rails only.
+     - erodes margin
+     - Three designs tried on the schematic: 5 V tail switches, plate-tied wells, tail gates driven from
+       the plates. None meets the rows (design notes, Reservoir plates over the accepted input range).
+     - ``comparator_gates`` and ``comparator_gates_cold_high_supply``, pending with the three attempts.
+   * - R19
+     - A wake from a long power-down opens the sampler with its bootstrap capacitor drained, which forward
+       biases the switched well.
+     - erodes margin
+     - Not built yet.
+     - Pending as ``corners-sampler-stress``, whose reason now says that a wake reaches that state.
+   * - R20
+     - The droop row judges the hold with no voltage across the switch.
+     - erodes margin
+     - Not built yet.
+     - Pending as ``review-droop``.
+   * - R21
+     - MAP and MAN had their source on vref and their n-well on vdda, so a reference rising first forward
+       biased the well (1.17 V, 295 µA on the schematic).
+     - erodes margin
+     - Their n-well is on vref, drawn as islands with their own taps.
+     - ``comparator_power_up``: both supply orders, vref current and junction margin, four project rows.
+   * - R22
+     - The comparator spent 1220 fJ per decision on the extraction, 773 fJ of it in clock nets and MIM
+       delays.
+     - erodes margin
+     - A budget by part, then a latch-clock delay from a poly resistor without MIM loads, one clock
+       inverter less, a NAND quench, a minimum SR latch and shorter clock lanes: 939 fJ. The stretch row
+       stays pending with its attempts.
+     - ``comparator_budget`` and the ``comparator`` bench's energy at tt on the extraction; the tables in
+       the design notes, Energy by part and Latch-clock delay without MIM loads.
+   * - R23
+     - The offset change over CM (1.79 mV, 8 of 30 samples above 1 mV) had no located cause.
+     - erodes margin
+     - See the design notes, Offset change over CM with mismatch.
+     - ``comparator_offset_change`` with 5 samples at every corner; ``comparator_sensitivity``.
+   * - R24
+     - Codes 512 and 513 went missing with mismatch at ss_cold, because the MSB is decided at CM 0.9 V and
+       the later bits lower.
+     - blocks DC linearity with mismatch
+     - The offset change of R23, repaired at every corner.
+     - ``adc_transitions`` (``major_transitions_mismatch``), five mismatch samples at tt and ss_cold.

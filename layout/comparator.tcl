@@ -182,6 +182,15 @@ set devices {
     clock_p xlatch_clk_p  LCLKP 1 4.9 latch_clk_b vdda latch_clk
 }
 
+# PMOS in their own n-well, tied through a tap on their source column: row, instance, well net.
+# MAP and MAN have their source on vref, so their well follows vref whichever supply rises first.
+set islands {
+    fia_p MAP vref
+    fia_p MAN vref
+}
+set island_reach 0.8
+set well_spacing 1.3
+
 # Nets joined by a short metal1 strap above their devices instead of a lane
 set straps {fia_n midp fia_n midn sr_p nd clock_n quench clock_p latch_en_mid}
 
@@ -362,8 +371,15 @@ proc twin {channel net} {
 # Transistors and their stubs to lanes
 foreach {row net} $straps {set strapped($row.$net) 1}
 set stubs {}
+foreach {row inst well} $islands {set island_of($row.$inst) $well}
 foreach {row inst device share x gate left right} $devices {
     lassign [dict get $size $device] model width length
+    if {[info exists island_of($row.$inst)]} {
+        set well $island_of($row.$inst)
+        lappend island_spans($row) [expr {$x - $island_reach}] [expr {$x + $island_reach}]
+        set tap_x [expr {$left eq $well ? $x - $length / 2.0 - 0.145 : $x + $length / 2.0 + 0.145}]
+        lappend island_taps $tap_x [expr {$row_base($row) + $width + 0.55}]
+    }
     set w [expr {double($width) / $share}]
     set base $row_base($row)
     set cell [generate sky130_fd_pr__$model "w $w l $length nf 1 guard 0 topc 0 botc 1"]
@@ -576,13 +592,46 @@ foreach row [dict keys $rows] {
         set diffusion nsd
         set contact nsc
         rect m1 $left [expr {$y - 0.24}] [expr {$spine_x(vdda) + 0.25}] [expr {$y + 0.24}]
-        rect nwell [expr {$left - 0.3}] [expr {$row_base($row) - 0.7}] [expr {$right + 0.3}] [expr {$y + 0.5}]
     }
-    rect li $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
-    rect $diffusion $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
-    rect $contact [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$right - 0.3}] [expr {$y + 0.085}]
-    rect mcon [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$right - 0.3}] [expr {$y + 0.085}]
+
+    # Split the row's well and tap strip around its islands
+    set inset [expr {$row_type($row) eq "p" ? 0.3 : 0.0}]
+    set pieces [list [list [expr {$left - $inset}] [expr {$right + $inset}]]]
+    if {[info exists island_spans($row)]} {
+        foreach {island_left island_right} $island_spans($row) {
+            rect nwell $island_left [expr {$row_base($row) - 0.7}] $island_right [expr {$y + 0.5}]
+            set cut_left [expr {$island_left - $well_spacing}]
+            set cut_right [expr {$island_right + $well_spacing}]
+            set kept {}
+            foreach piece $pieces {
+                lassign $piece piece_left piece_right
+                if {$cut_left > $piece_left + 1.2} {lappend kept [list $piece_left [expr {min($piece_right, $cut_left)}]]}
+                if {$cut_right < $piece_right - 1.2} {lappend kept [list [expr {max($piece_left, $cut_right)}] $piece_right]}
+            }
+            set pieces $kept
+        }
+    }
+    foreach piece $pieces {
+        lassign $piece piece_left piece_right
+        if {$row_type($row) eq "p"} {
+            rect nwell $piece_left [expr {$row_base($row) - 0.7}] $piece_right [expr {$y + 0.5}]
+        }
+        set piece_left [expr {$piece_left + $inset}]
+        set piece_right [expr {$piece_right - $inset}]
+        rect li $piece_left [expr {$y - 0.085}] $piece_right [expr {$y + 0.085}]
+        rect $diffusion $piece_left [expr {$y - 0.085}] $piece_right [expr {$y + 0.085}]
+        rect $contact [expr {$piece_left + 0.3}] [expr {$y - 0.085}] [expr {$piece_right - 0.3}] [expr {$y + 0.085}]
+        rect mcon [expr {$piece_left + 0.3}] [expr {$y - 0.085}] [expr {$piece_right - 0.3}] [expr {$y + 0.085}]
+    }
     via1 $spine_x($row_net($row)) $y
+}
+
+# Island taps under the source column's metal1
+foreach {x y} $island_taps {
+    rect nsd [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect nsc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 foreach net {vss vdda} {
     rect m2 [expr {$spine_x($net) - 0.25}] $bottom_edge [expr {$spine_x($net) + 0.25}] $top_edge

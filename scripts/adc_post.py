@@ -15,6 +15,12 @@ import supply  # noqa: E402
 LINE = re.compile(r"^\s*([a-z_]+)_(\d+)\s*=\s*(\S+)\s*$", re.I)
 SCALAR = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)(?:\s+(?:from|to|at)=\s*\S+)*\s*$", re.I)
 
+# Codes at the major transitions, which the first two comparisons decide
+MAJOR_TRANSITIONS = (256, 512, 768)
+PAIR_LSB = 0.5
+# Inputs are printed to six digits, so allow 0.01 LSB over the pair's spacing
+PAIR_V = (PAIR_LSB + 0.01) * linearity.LSB_V
+
 
 class LogError(ValueError):
     """The bench's log lacks a figure or holds one that is not a number."""
@@ -108,13 +114,42 @@ def wake_figures(text):
     }
 
 
+def transition_figures(text):
+    """Code step across each major transition, from the neighbouring inputs at most half an LSB apart.
+
+    Inputs are taken in order of voltage, so a pair that the search converted far apart in time still
+    counts. A target without such a pair around it means the search lost the transition.
+    """
+    targets, inputs, found = codes(text, "transition_target"), series(text, "transition_vin"), codes(text, "transition_code")
+    if not len(targets) == len(inputs) == len(found):
+        raise LogError(f"{len(targets)} targets, {len(inputs)} inputs and {len(found)} codes")
+    check_pulses(text, len(inputs))
+    if sorted(set(targets)) != list(MAJOR_TRANSITIONS):
+        raise LogError(f"the targets are {sorted(set(targets))}, not {list(MAJOR_TRANSITIONS)}")
+    figures, steps, reversals = {}, [], 0
+    for target in MAJOR_TRANSITIONS:
+        points = sorted((volts, code) for goal, volts, code in zip(targets, inputs, found) if goal == target)
+        pairs = [(low, high) for low, high in zip(points, points[1:])
+                 if low[1] < target <= high[1] and high[0] - low[0] <= PAIR_V]
+        if not pairs:
+            raise LogError(f"no two inputs at most {PAIR_LSB} LSB apart have codes either side of {target}")
+        low, high = max(pairs, key=lambda pair: pair[1][1] - pair[0][1])
+        reversals += sum(1 for before, after in zip(points, points[1:]) if after[1] < before[1])
+        steps.append(high[1] - low[1])
+        figures[f"code_below_{target}"] = low[1]
+        figures[f"code_above_{target}"] = high[1]
+        figures[f"transition_{target}_mv"] = (low[0] + high[0]) / 2 * 1e3
+        figures[f"step_{target}"] = high[1] - low[1]
+    return {"code_step": max(steps), "code_reversals": reversals, **figures}
+
+
 def pd_figures(text):
     currents = {name: current for name, (_, current) in supplies(text).items()}
     return {"current_na": supply.total_drawn(currents) * 1e9,
             **{f"{name}_drawn_na": supply.drawn(current) * 1e9 for name, current in currents.items()}}
 
 
-FIGURES = {"dc": dc_figures, "wake": wake_figures, "pd": pd_figures}
+FIGURES = {"dc": dc_figures, "wake": wake_figures, "pd": pd_figures, "transitions": transition_figures}
 
 
 def main(arguments=None):

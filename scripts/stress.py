@@ -8,11 +8,16 @@ import re
 import sys
 from pathlib import Path
 
-MOS = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_")
+MOS = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_(.*)$")
 KIT = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
 JUNCTION_LIMIT = 0.3
 GATE_ALLOWANCE = 0.1
+
+# Ratings of the thick-oxide devices as (gate, drain to source) in volts
+# The device list of the kit's xschem symbol library gives 5 V gate and 10.5 V drain to source for both.
+THICK_OXIDE = {"g5v0d10v5": (5.0, 10.5)}
+THIN_OXIDE = re.compile(r"^01v8(?:_lvt|_hvt)?$")
 
 
 class StressError(ValueError):
@@ -133,7 +138,7 @@ def descend(subcircuits, lines, path):
 
 
 def devices(subcircuits, path, top):
-    """Every MOS device under an instance path, as (name, polarity, (d, g, s, b) waveform names)."""
+    """Every MOS device under an instance path, as (name, polarity, (d, g, s, b) waveform names, family)."""
     found = []
 
     def walk(prefix, ports, lines):
@@ -142,11 +147,13 @@ def devices(subcircuits, path, top):
                 continue
             name, nets, model = instance(words)
             full = f"{prefix}.{name}"
-            polarity = MOS.match(model)
-            if polarity:
+            mos = MOS.match(model)
+            if mos:
                 if len(nets) != 4:
                     raise StressError(f"{full} has {len(nets)} nets, not d g s b")
-                found.append((full, polarity[1], tuple(resolve(net, prefix, ports) for net in nets)))
+                if mos[2] not in THICK_OXIDE and not THIN_OXIDE.match(mos[2]):
+                    raise StressError(f"{full} is a {model}, which has no voltage rating here")
+                found.append((full, mos[1], tuple(resolve(net, prefix, ports) for net in nets), mos[2]))
             elif model in subcircuits:
                 formal, body = subcircuits[model]
                 if len(formal) != len(nets):
@@ -192,16 +199,25 @@ def read_waves(path):
     return time, dict(zip(names[1:], columns[1:]))
 
 
-def worst(device_list, time, waves):
-    """The largest forward bias, gate voltage and drain-source voltage, each with (value, device, time, what)."""
+def ratings(family, vdda):
+    """Gate and drain-source limits of a device family at the given supply."""
+    if family in THICK_OXIDE:
+        return THICK_OXIDE[family]
+    return vdda + GATE_ALLOWANCE, vdda + GATE_ALLOWANCE
+
+
+def worst(device_list, time, waves, vdda):
+    """The largest forward bias, gate voltage and drain-source voltage, and the largest excess of each over a
+    device's own rating, each with (value, device, time, what)."""
     zero = [0.0] * len(time)
-    result = {"forward": None, "gate": None, "drain_source": None}
+    result = {key: None for key in ("forward", "gate", "drain_source", "gate_excess", "drain_source_excess")}
 
     def keep(key, value, index, name, what):
         if result[key] is None or value > result[key][0]:
             result[key] = (value, name, time[index], what)
 
-    for name, polarity, nets in device_list:
+    for name, polarity, nets, family in device_list:
+        gate_limit, drain_limit = ratings(family, vdda)
         missing = [net for net in nets if net != "0" and net not in waves]
         if missing:
             raise StressError(f"{name} needs waveforms of {', '.join(missing)}")
@@ -220,11 +236,15 @@ def worst(device_list, time, waves):
             across = [abs(g - e) for g, e in zip(gate, end)]
             index = max(range(len(across)), key=across.__getitem__)
             keep("gate", across[index], index, name, f"gate to {label}")
+            keep("gate_excess", across[index] - gate_limit, index, name,
+                 f"gate to {label} {across[index]:.4g} V against {gate_limit:.4g} V")
 
         # Find the worst drain to source
         spread = [abs(d - s) for d, s in zip(drain, source)]
         index = max(range(len(spread)), key=spread.__getitem__)
         keep("drain_source", spread[index], index, name, "drain to source")
+        keep("drain_source_excess", spread[index] - drain_limit, index, name,
+             f"drain to source {spread[index]:.4g} V against {drain_limit:.4g} V")
     return result
 
 
@@ -263,18 +283,27 @@ def figures(paths, deck, cells, waves_path, supply_node=None):
     time, waves = read_waves(waves_path)
     print(f"stress: {len(time)} time points of {len(waves)} nodes", flush=True)
     vdda, origin = supply(waves, supply_node)
-    found = worst(device_list, time, waves)
+    thick = sum(1 for *_, family in device_list if family in THICK_OXIDE)
+    print(f"stress: {thick} of them thick-oxide devices held to their own rating", flush=True)
+    found = worst(device_list, time, waves, vdda)
     notes = [f"vdda {vdda:.4g} V from {origin}"]
     for key, unit, scale in (("forward", "mV", 1000), ("gate", "V", 1), ("drain_source", "V", 1)):
         value, name, moment, what = found[key]
         notes.append(f"{what} {value * scale:.4g} {unit} at {name}, {moment * 1e6:.4f} us")
+    for key in ("gate_excess", "drain_source_excess"):
+        excess, name, moment, what = found[key]
+        notes.append(f"least margin {-excess * 1000:.4g} mV at {name}, {what}, {moment * 1e6:.4f} us")
     forward, gate, drain_source = (found[key][0] for key in ("forward", "gate", "drain_source"))
+    gate_margin = -found["gate_excess"][0] * 1000
+    drain_source_margin = -found["drain_source_excess"][0] * 1000
     return {
         "forward_bias_mv": forward * 1000,
         "gate_v": gate,
         "drain_source_v": drain_source,
         "junction_margin_mv": (JUNCTION_LIMIT - forward) * 1000,
-        "gate_margin_mv": (vdda + GATE_ALLOWANCE - gate) * 1000,
+        "gate_margin_mv": gate_margin,
+        "drain_source_margin_mv": drain_source_margin,
+        "rating_margin_mv": min(gate_margin, drain_source_margin),
     }, notes
 
 
@@ -294,7 +323,7 @@ def main(arguments=None):
         deck, cells = folder / options.deck, [folder / cell for cell in options.cells]
         if options.nodes:
             subcircuits, top = load_netlist(deck, cells)
-            nets = {net for path in options.paths for _, _, nets in devices(subcircuits, path, top) for net in nets}
+            nets = {net for path in options.paths for _, _, nets, _ in devices(subcircuits, path, top) for net in nets}
             print(" ".join(sorted(nets - {"0"})))
             return 0
         values, notes = figures(options.paths, deck, cells, folder / options.waves, options.supply)

@@ -171,5 +171,95 @@ class BenchLogs(unittest.TestCase):
         self.assertIn("SIGNOFF_VREF", message)
 
 
+def transition_log(conversions, valid=None):
+    """Log text of the transition search for (target, input, code) conversions."""
+    lines = []
+    for index, (target, volts, code) in enumerate(conversions, 1):
+        lines += [f"transition_target_{index} = {target}", f"transition_vin_{index} = {volts:.6g}",
+                  f"transition_code_{index} = {code}"]
+    lines.append(f"valid_count = {len(conversions) if valid is None else valid}")
+    return "\n".join(lines) + "\n"
+
+
+def clean_search(target, volts, lsb_steps=(0, 1, 0.5), codes=None):
+    """Conversions of one target at volts plus the given LSB steps, with codes one below and at the target."""
+    codes = codes or [target - 1, target, target]
+    return [(target, volts + step * linearity.LSB_V, code) for step, code in zip(lsb_steps, codes)]
+
+
+class TransitionLogs(unittest.TestCase):
+    def run_post(self, case):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = adc_post.main(["transitions", str(CASES / case)])
+        figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+        return status, {name: float(value) for name, value in figures.items()}, err.getvalue()
+
+    def test_clean_run(self):
+        status, figures, _ = self.run_post("adc_transitions_run.log")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["code_step"], 1)
+        self.assertEqual(figures["code_reversals"], 0)
+        for target in (256, 512, 768):
+            self.assertEqual(figures[f"step_{target}"], 1)
+            self.assertEqual(figures[f"code_below_{target}"], target - 1)
+            self.assertEqual(figures[f"code_above_{target}"], target)
+        self.assertAlmostEqual(figures["transition_512_mv"], 0.585935, places=5)
+        self.assertAlmostEqual(figures["transition_256_mv"], -589.914, places=3)
+
+    def test_missing_codes(self):
+        # The pair straddling the first comparison's trip point was converted last
+        status, figures, _ = self.run_post("adc_transitions_missing_codes.log")
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["code_step"], 3)
+        self.assertEqual(figures["code_below_512"], 511)
+        self.assertEqual(figures["code_above_512"], 514)
+        self.assertAlmostEqual(figures["transition_512_mv"], 0.878909, places=5)
+        self.assertEqual(figures["step_256"], 1)
+
+    def test_worst_step_in_both_orders(self):
+        middle = clean_search(512, 0.0)
+        for low_codes, high_codes, steps in (([254, 256, 256], [765, 768, 768], (2, 3)),
+                                             ([253, 256, 256], [766, 768, 768], (3, 2))):
+            text = transition_log(clean_search(256, -0.5905, codes=low_codes) + middle
+                                  + clean_search(768, 0.5905, codes=high_codes))
+            figures = adc_post.transition_figures(text)
+            self.assertEqual((figures["step_256"], figures["step_768"]), steps)
+            self.assertEqual(figures["code_step"], 3)
+
+    def test_pair_spacing(self):
+        # Half an LSB passes as printed to six digits, six tenths does not
+        for spacing, passes in ((0.5, True), (0.6, False), (1.0, False)):
+            middle = clean_search(512, 0.0, lsb_steps=(0, 2 * spacing, spacing), codes=[511, 512, 512])
+            text = transition_log(clean_search(256, -0.5905) + middle + clean_search(768, 0.5905))
+            if passes:
+                self.assertEqual(adc_post.transition_figures(text)["code_step"], 1)
+            else:
+                with self.assertRaisesRegex(adc_post.LogError, "either side of 512"):
+                    adc_post.transition_figures(text)
+
+    def test_reversal_counted(self):
+        middle = clean_search(512, 0.0) + [(512, 0.003, 511)]
+        text = transition_log(clean_search(256, -0.5905) + middle + clean_search(768, 0.5905))
+        figures = adc_post.transition_figures(text)
+        self.assertEqual(figures["code_reversals"], 1)
+        self.assertEqual(figures["code_step"], 1)
+
+    def test_missing_target_fails(self):
+        text = transition_log(clean_search(256, -0.5905) + clean_search(512, 0.0))
+        with self.assertRaisesRegex(adc_post.LogError, "targets"):
+            adc_post.transition_figures(text)
+
+    def test_bad_logs_fail(self):
+        for case, words in (("adc_transitions_no_pair.log", "either side of 512"),
+                            ("adc_transitions_eight_valid.log", "8 valid pulses for 9 conversions"),
+                            ("adc_transitions_garbled.log", "not a number"),
+                            ("no_such_file.log", "No such file")):
+            status, figures, message = self.run_post(case)
+            self.assertEqual(status, 1, case)
+            self.assertEqual(figures, {})
+            self.assertIn(words, message)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -19,10 +19,10 @@ CASES = ROOT / "tests" / "cases"
 BOTH = ["xfirst.xpair", "xsecond.xpair"]
 
 
-def run(paths, waves="stress_waves.txt", cells="stress_cells.spice", folder=CASES, vdd="1.8", extra=()):
+def run(paths, waves="stress_waves.txt", cells="stress_cells.spice", folder=CASES, vdd="1.8", extra=(),
+        deck="stress_deck.sp"):
     """Exit code and {figure: value} of one run of the script on the test cases."""
-    arguments = ["--dir", str(folder), "--deck", "stress_deck.sp", "--cells", cells, "--waves", waves,
-                 *extra, *paths]
+    arguments = ["--dir", str(folder), "--deck", deck, "--cells", cells, "--waves", waves, *extra, *paths]
     environment = {} if vdd is None else {"SIGNOFF_VDD": vdd}
     out, err = io.StringIO(), io.StringIO()
     with mock.patch.dict(os.environ, environment, clear=True), redirect_stdout(out), redirect_stderr(err):
@@ -45,6 +45,8 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(values["gate_v"], 1.85, places=9)
         self.assertAlmostEqual(values["gate_margin_mv"], 50.0, places=6)
         self.assertAlmostEqual(values["drain_source_v"], 1.6, places=9)
+        self.assertAlmostEqual(values["drain_source_margin_mv"], 300.0, places=6)
+        self.assertAlmostEqual(values["rating_margin_mv"], 50.0, places=6)
 
     def test_worst_device_first_and_last(self):
         # The worst junction is in xfirst and the worst gate in xsecond, so each order puts one of them last
@@ -92,6 +94,82 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertAlmostEqual(values["comp_junction_margin_mv"], 50.0, places=6)
         self.assertNotIn("junction_margin_mv", values)
+
+
+def run_thick(paths, folder=CASES):
+    return run(paths, waves="stress_thick_waves.txt", cells="stress_thick_cells.spice", folder=folder,
+               deck="stress_thick_deck.sp")
+
+
+def thick_copy(folder, old, new):
+    """Copy the thick-oxide case into folder with one model name replaced."""
+    for name in ("stress_thick_deck.sp", "stress_thick_waves.txt"):
+        shutil.copy(CASES / name, folder)
+    text = (CASES / "stress_thick_cells.spice").read_text()
+    (Path(folder) / "stress_thick_cells.spice").write_text(text.replace(old, new))
+
+
+class Ratings(unittest.TestCase):
+    # Each instance holds a 5 V NMOS (xmh) in series with a 1.8 V NMOS (xmt), judged at vdda 1.8 V
+
+    def test_thick_oxide_held_to_its_own_rating(self):
+        # A 4.8 V gate on the 5 V device leaves 200 mV, and the 1.8 V device has 1 V across it
+        code, values, text = run_thick(["xrated"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["gate_v"], 4.8, places=9)
+        self.assertAlmostEqual(values["gate_margin_mv"], 200.0, places=6)
+        self.assertAlmostEqual(values["drain_source_margin_mv"], 1900.0, places=6)
+        self.assertAlmostEqual(values["rating_margin_mv"], 200.0, places=6)
+        self.assertIn("1 of them thick-oxide devices", text)
+        self.assertIn("least margin 200 mV at xrated.xmh, gate to source 4.8 V against 5 V", text)
+
+    def test_thick_oxide_over_its_rating(self):
+        code, values, _ = run_thick(["xgate"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["gate_margin_mv"], -300.0, places=6)
+        self.assertAlmostEqual(values["rating_margin_mv"], -300.0, places=6)
+
+    def test_thick_oxide_drain_to_source(self):
+        # 6 V drain to source and 3 V gate are inside the 5 V device's rating, so the 1.8 V device's 1 V gate
+        # sets the margins, and the same voltages on a 1.8 V device fail by 4.1 and 1.1 V
+        code, values, _ = run_thick(["xdrain"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["drain_source_v"], 6.0, places=9)
+        self.assertAlmostEqual(values["gate_margin_mv"], 900.0, places=6)
+        self.assertAlmostEqual(values["drain_source_margin_mv"], 1900.0, places=6)
+        with tempfile.TemporaryDirectory() as folder:
+            thick_copy(folder, "nfet_g5v0d10v5", "nfet_01v8")
+            code, values, _ = run_thick(["xdrain"], folder=folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["gate_margin_mv"], -1100.0, places=6)
+        self.assertAlmostEqual(values["drain_source_margin_mv"], -4100.0, places=6)
+        self.assertAlmostEqual(values["rating_margin_mv"], -4100.0, places=6)
+
+    def test_thin_oxide_drain_to_source(self):
+        # Gates within 1 V of both ends, 2 V from drain to source against vdda + 0.1 V
+        code, values, text = run_thick(["xthin"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["gate_v"], 1.0, places=9)
+        self.assertAlmostEqual(values["drain_source_v"], 2.0, places=9)
+        self.assertAlmostEqual(values["gate_margin_mv"], 900.0, places=6)
+        self.assertAlmostEqual(values["drain_source_margin_mv"], -100.0, places=6)
+        self.assertAlmostEqual(values["rating_margin_mv"], -100.0, places=6)
+        self.assertIn("least margin -100 mV at xthin.xmt, drain to source 2 V against 1.9 V", text)
+
+    def test_worst_over_all_instances(self):
+        code, values, _ = run_thick(["xrated", "xgate", "xdrain", "xthin"])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["gate_margin_mv"], -300.0, places=6)
+        self.assertAlmostEqual(values["drain_source_margin_mv"], -100.0, places=6)
+        self.assertAlmostEqual(values["rating_margin_mv"], -300.0, places=6)
+
+    def test_unrated_model_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            thick_copy(folder, "nfet_g5v0d10v5", "nfet_03v3_nvt")
+            code, values, text = run_thick(["xrated"], folder=folder)
+        self.assertEqual(code, 1)
+        self.assertEqual(values, {})
+        self.assertIn("xrated.xmh is a sky130_fd_pr__nfet_03v3_nvt, which has no voltage rating here", text)
 
 
 class BadInput(unittest.TestCase):

@@ -17,7 +17,7 @@ sampler and DAC with the extracted comparator, and the SAR logic in Icarus throu
 
 | Pin | Direction | Function |
 |---|---|---|
-| vinp, vinn | analog in | differential input, each pin 0.3 to 1.5 V |
+| vinp, vinn | analog in | differential input, ±1.2 V full scale at a common mode of 0.8 to 1.0 V, each pin anywhere from 0 V to vdda |
 | vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
 | vdda, vddd, vss | supply | analog supply, logic supply, common ground |
 | clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
@@ -32,7 +32,10 @@ A conversion takes 16 clocks, so a 1.6 MHz clock gives 100 kS/s. The sampler tra
 opens on the rising edge that starts cycle 5. From then on the comparator is clocked while clk is low, half
 a clock after the sampler opened or the DAC last switched. Each rising edge from cycle 6 to 15 registers
 the decision of the cycle before, MSB first, and for bits 9 to 1 switches the capacitor of the higher side
-from vref to vss. The top-plate common mode therefore falls from 0.9 V toward 0.3 V during a conversion.
+from vref to vss. The top-plate common mode therefore falls by about 0.6 V during a conversion, from 0.9 V
+toward 0.3 V for an input at 0.9 V common mode. The converter accepts an input common mode of 0.8 to 1.0 V,
+so the comparator works from a common mode of 1.0 V down to 0.2 V, and with inputs beyond full scale each
+pin may be anywhere from 0 V to vdda. Inputs beyond full scale convert to 0 or 1023.
 On the next cycle 0, data loads and valid is high for one clock.
 
 | Cycle | sample | Comparator | DAC |
