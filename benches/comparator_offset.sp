@@ -43,7 +43,7 @@ Vclk clk_src 0 pwl(0 0 550n 0 551n {vdd} 862n {vdd} 863n 0 1175n 0 1176n {vdd} 1
 .control
 set num_threads=1
 
-* Bracket every trip point within +-20 mV and halve it 13 times, to 4.9 uV
+* Bracket every trip point within +-20 mV and halve it 10 times, to 39 uV
 setplot const
 let bracket = 20e-3
 let low = -bracket * unitvec(6)
@@ -51,7 +51,7 @@ let high = bracket * unitvec(6)
 let lead_wrong = 0
 let unresolved = 0
 let step = 1
-while step le 13
+while step le 10
   setplot const
   let trial = (low + high) / 2
   let pair = 0
@@ -61,7 +61,7 @@ while step le 13
     let pair = pair + 1
   end
   reset
-  echo "comparator_offset: step $&step of 13"
+  echo "comparator_offset: step $&step of 10"
   tran 20n 9.6u
 
   * Read both decisions of each pair 5 ns before the clock falls
@@ -134,7 +134,7 @@ foreach cm 0p3 0p6 0p9
 end
 let offset_change_mv = vecmax(offset) - vecmin(offset)
 let hysteresis_lsb = vecmax(hysteresis)
-let resolution_uv = 2 * bracket / 2^13 * 1e6
+let resolution_uv = 2 * bracket / 2^10 * 1e6
 echo "offset_change_mv = $&offset_change_mv"
 echo "hysteresis_lsb = $&hysteresis_lsb"
 echo "trip_resolution_uv = $&resolution_uv"

@@ -204,12 +204,15 @@ Offset change over CM with mismatch
    1, 2 and 2. These figures are from the comparator before its latch-clock redesign.
 
    The redesigned comparator (see Latch-clock delay without MIM loads) changes its trip point over CM by
-   at most 0.50 mV at tt, 0.95 mV at ss_cold and 0.72 mV at ff_hot over the same five samples
+   at most 0.50 mV at tt, 0.95 mV at ss_cold and 0.30 mV at ff_hot over the same five samples
    (``signoff sim signoff/amesar.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5``,
    extracted). Its share pulse ends at a fixed point of the delay line instead of three inverters and a
    MIM after the clock, and its larger share capacitors start the FIA outputs higher. The change is sensitive to how the share pulse ends. Two redrawings that moved
    the share-gate and clock lanes of the FIA rows and the clock rows, with the same circuit, raised the
    worst change at ss_cold to 4.44 and 3.56 mV (see the energy attempts below).
+   ``adc_transitions`` then reads a step of 1 across codes 256, 512 and 768 in every one of the five
+   samples at tt and at ss_cold (``signoff sim signoff/amesar.toml adc_transitions --corner tt,ss_cold
+   --samples 5``, extracted).
 
 Energy by part
    Before the energy redesign, the ``comparator_budget`` bench split the energy per decision at tt into the

@@ -315,11 +315,15 @@ moved below CM 0.3 V, and a second set of DC inputs with five mismatch samples.
    * - R23
      - The offset change over CM (1.79 mV, 8 of 30 samples above 1 mV) had no located cause.
      - erodes margin
-     - See the design notes, Offset change over CM with mismatch.
-     - ``comparator_offset_change`` with 5 samples at every corner; ``comparator_sensitivity``.
+     - The latch-clock redesign of R22 ends the share pulse at a fixed point of the delay line and starts
+       the FIA outputs higher. The change is at most 0.50, 0.95 and 0.30 mV at tt, ss_cold and ff_hot
+       over five samples. The sensitivity of the trip point to each device's threshold, and the share
+       pulse's part in it, are in the design notes, Offset change over CM with mismatch.
+     - ``comparator_offset_change`` with 5 samples at every corner, ``make mc`` with 30.
    * - R24
      - Codes 512 and 513 went missing with mismatch at ss_cold, because the MSB is decided at CM 0.9 V and
        the later bits lower.
      - blocks DC linearity with mismatch
-     - The offset change of R23, repaired at every corner.
+     - The offset change of R23, repaired at every corner. Every step across codes 256, 512 and 768 is 1
+       in the five samples at tt and at ss_cold.
      - ``adc_transitions`` (``major_transitions_mismatch``), five mismatch samples at tt and ss_cold.
