@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS)) build/netlist/comparator.spice
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout pex layout-png comp budget adc transitions sampler model sndr datasheet corners mc unit signoff test clean
+.PHONY: all netlist layout pex layout-png comp budget sensitivity adc transitions sampler model sndr datasheet corners mc unit signoff test clean
 
 all: netlist rtl layout build/model/tb_convert.vvp
 
@@ -55,6 +55,10 @@ comp: netlist
 # Split the extracted comparator's energy per decision by part at typical
 budget: layout netlist
 	signoff sim signoff/analysis/comparator.toml comparator_budget --corner tt
+
+# Shift each comparator device's threshold and find the trip point's shift at CM 0.3, 0.6 and 0.9 V
+sensitivity: layout netlist
+	signoff sim signoff/analysis/comparator.toml comparator_sensitivity --corner tt,ss_cold -j 2
 
 # Run the whole converter on eight DC inputs at typical
 adc: all

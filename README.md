@@ -91,6 +91,7 @@ configuration in `signoff/`. CI runs `bash .ci/run`, which checks the tools and 
 | `make rtl` | compiles `rtl/sar_logic.sv` with its clock-gating cells into `build/rtl/sar_logic.vvp` |
 | `make comp` | the comparator alone at tt, +1 mV at CM 0.9 V |
 | `make budget` | the extracted comparator's energy per decision split by part at tt (`comparator_budget` in `signoff/analysis/comparator.toml`, outside CI) |
+| `make sensitivity` | the trip point's shift per millivolt of threshold shift of each comparator device at CM 0.3, 0.6 and 0.9 V, tt and ss_cold, extracted (`comparator_sensitivity` in `signoff/analysis/comparator.toml`, outside CI, about 20 CPU-minutes a corner) |
 | `make adc` | the whole converter on eight DC inputs at tt |
 | `make transitions` | the whole converter on inputs either side of the transitions to codes 256, 512 and 768, five mismatch samples at ss_cold (`adc_transitions`) |
 | `make sampler` | the sampler bench at tt |
