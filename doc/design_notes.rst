@@ -203,16 +203,74 @@ Offset change over CM with mismatch
    ss_cold have such a code next to 512 and read 2, 1 and 2, where an earlier start of the search read
    1, 2 and 2. These figures are from the comparator before its latch-clock redesign.
 
-   The redesigned comparator (see Latch-clock delay without MIM loads) changes its trip point over CM by
-   at most 0.50 mV at tt, 0.95 mV at ss_cold and 0.30 mV at ff_hot over the same five samples
-   (``signoff sim signoff/amesar.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5``,
-   extracted). Its share pulse ends at a fixed point of the delay line instead of three inverters and a
-   MIM after the clock, and its larger share capacitors start the FIA outputs higher. The change is sensitive to how the share pulse ends. Two redrawings that moved
-   the share-gate and clock lanes of the FIA rows and the clock rows, with the same circuit, raised the
-   worst change at ss_cold to 4.44 and 3.56 mV (see the energy attempts below).
-   ``adc_transitions`` then reads a step of 1 across codes 256, 512 and 768 in every one of the five
-   samples at tt and at ss_cold (``signoff sim signoff/amesar.toml adc_transitions --corner tt,ss_cold
-   --samples 5``, extracted).
+   The redesigned comparator (see Latch-clock delay without MIM loads) changes its trip point over CM by at
+   most 0.50 mV at tt, 0.95 mV at ss_cold and 0.30 mV at ff_hot over the same five samples (``signoff sim
+   signoff/amesar.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5``, extracted, with a trip
+   search of 13 halvings; with the 10 halvings that CI now runs, 0.47, 0.94 and 0.27 mV). Its share pulse
+   ends at a fixed point of the delay line instead of three inverters and a MIM after the clock, and its
+   larger share capacitors start the FIA outputs higher. The change is sensitive to how the share pulse ends.
+   Two redrawings that moved the share-gate and clock lanes of the FIA rows and the clock rows, with the same
+   circuit, raised the worst change at ss_cold to 4.44 and 3.56 mV (see the energy attempts below).
+   ``make mc`` now reads a mean change of 0.57 mV and a sigma of 0.39 mV over 30 samples at tt, 3 of them
+   above 1 mV (at most 1.6 mV, ``doc/mc.rst``).
+   ``adc_transitions`` then reads a step of 1 across codes 256, 512 and 768 in every one of the five samples
+   at tt and at ss_cold (``signoff sim signoff/amesar.toml adc_transitions --corner tt,ss_cold --samples 5``,
+   extracted).
+
+Offset change over CM, by device
+   The ``comparator_sensitivity`` bench adds 5 mV to the threshold (``delvto``) of one transistor at a time,
+   in every finger, and finds the trip point by bisection at CM 0.3, 0.6 and 0.9 V. S is the trip shift per mV
+   of ``delvto``, and a positive ``delvto`` lowers a PMOS threshold magnitude. Each S is weighted by the kit's
+   threshold mismatch for the device's size, σ = sw_mm_vth0 / √(W L) from the mismatch parameters of the
+   SKY130 combined models, which for nfet_01v8 is also scaled by the subcircuit's width and length factors.
+   The change of one device is (S at 0.3 V − S at 0.9 V) × σ. The table gives one device of each mirrored pair
+   (its partner has the opposite S and the same change) and the root sum of squares over all 71 devices
+   (``signoff sim signoff/amesar.toml comparator_sensitivity --corner tt`` and ``--corner ss_cold``,
+   extracted, on the comparator before its latch-clock redesign, when the bench was in that configuration; it
+   is now ``make sensitivity``). Every other device stays below 0.03 mV at both corners, which is the bench's
+   resolution for the smallest devices (σ up to 55 mV).
+
+   ==============  ==========================================  ========  ======  ======================  ============  =====================  =================
+   Devices         Part                                        W/L (µm)  σ (mV)  S at tt                 Change at tt  S at ss_cold           Change at ss_cold
+   ==============  ==========================================  ========  ======  ======================  ============  =====================  =================
+   MSP1, MSN1      FIA share switch on the output (clkd)       1/0.15    14.1    0.019 / 0.005 / -0.014  0.47 mV       0.108 / 0.069 / 0.012  1.35 mV
+   MPP, MPN        FIA input pair, PMOS                        3/0.5     4.8     0.435 / 0.395 / 0.370   0.31 mV       0.498 / 0.417 / 0.369  0.62 mV
+   MNP, MNN        FIA input pair, NMOS                        3.5/0.5   4.1     0.560 / 0.602 / 0.627   0.28 mV       0.495 / 0.578 / 0.629  0.55 mV
+   M1, M2 (latch)  StrongARM input pair                        2/0.15    10.0    0.095 / 0.085 / 0.083   0.12 mV       0.178 / 0.142 / 0.133  0.44 mV
+   MSP2, MSN2      FIA share switch on the capacitor (clkddb)  1/0.15    14.1    0.005 / 0.002 / 0.000   0.07 mV       0.044 / 0.035 / 0.018  0.37 mV
+   M3, M4 (latch)  StrongARM cross-coupled NMOS                1/0.15    20.4    0.019 / 0.013 / 0.009   0.21 mV       0.022 / 0.014 / 0.012  0.22 mV
+   All 71 devices  root sum of squares                                                                   0.97 mV                              2.40 mV
+   ==============  ==========================================  ========  ======  ======================  ============  =====================  =================
+
+   The threshold mismatch of the comparator's own transistors explains the change. With each device's
+   threshold draw read from the five samples of ``comparator_offset`` at tt, the sensitivities predict
+   changes of 0.71, 1.87, 0.58, 0.07 and 0.92 mV against the 0.72, 1.79, 0.65, 0.07 and 0.90 mV that the
+   bench measured on the extraction, and at ss_cold 2.30, 4.85, 0.94, 0.22 and 2.36 mV against the 2.27,
+   5.32, 1.17, 0.30 and 2.18 mV of the design review. A root sum of squares of 0.97 mV at tt gives a mean
+   change near 0.77 mV, close to the 0.76 mV that ``make mc`` reads. Sample 2 draws MSP1 35 mV low (2.5 σ),
+   which alone moves its trip point by 1.2 mV at tt and 3.4 mV at ss_cold between CM 0.3 and 0.9 V.
+
+   The output-side share switch ends the share pulse near its threshold, because its gate is at vdda and
+   both its terminals sit near 0.8 V. At CM 0.3 V the PMOS half of the pair drives the outputs up during
+   the pulse, the switch cuts off, and its threshold sets where each output starts. At CM 0.9 V the NMOS
+   half pulls the outputs down, and the switch stays on. A 20 mV shift of MSP1 moved the difference of the
+   FIA outputs after the pulse by 12.6 mV at CM 0.3 V and by 2.4 mV at 0.9 V (ss_cold, extracted, one
+   decision in the bench's test circuit). The extraction makes the term about five times larger than the
+   schematic, where MSP1 contributes 0.14 mV at tt and 0.28 mV at ss_cold and the root sum of squares over
+   all devices is 0.44 mV at tt (``--schematic``). The cause of that factor is not located. The drawn clkd
+   rises in about 1 ns against 0.3 ns on the schematic, but a clkd inverter three times as wide, in a copy
+   of the extracted netlist, lowered the term at ss_cold only from 1.35 to 1.21 mV.
+
+   Two repairs of the share switches were tried on the schematic with five samples of
+   ``comparator_offset``. PMOS LVT switches (1/0.35) beside both NMOS switches, the capacitor-side one
+   driven by an added inverter of clkddb, and NMOS switches of 2/0.3 in place of 1/0.15 both raised the
+   output CM at CM 0.3 V and lowered the FIA gain there (from 9.0 to 7.7 at ss_cold), and neither lowered
+   the worst change. With the same edits in a copy of the extracted netlist, the share-switch term at
+   ss_cold fell from 1.35 to 0.85 mV (2/0.3) and to 0.47 mV (both), but the pair and latch terms grew with
+   the lower gain, and the root sum of squares fell only from 2.40 to 2.00 and 1.89 mV. The switches stay
+   at 1/0.15. The latch-clock redesign then met the row, with the share pulse ended by a full-swing gate
+   from the delay line's tap and share capacitors that start the outputs higher (see Offset change over
+   CM with mismatch). The sensitivity bench has not been run on the redesigned comparator.
 
 Energy by part
    Before the energy redesign, the ``comparator_budget`` bench split the energy per decision at tt into the
@@ -238,12 +296,13 @@ Energy by part
    the clocks, delay and quench 60 fJ together.
 
 Latch-clock delay without MIM loads
-   The delay MIMs, the share-pulse MIM on ``clkdd`` and four of the FIA's clock inverters are gone. One
-   poly resistor (``xrtap`` and ``xrdelay``, 0.35 µm xhigh poly) now delays ``clkb`` into a few
-   femtofarads of gates. The tap near its driven end, buffered twice, ends the share pulse, and the far end
-   feeds a NOR with ``clkb`` whose output two inverters square up into the latch clock. The quench became a
-   NAND of ``clk`` and the latch's ``done_n``, which drives the FIA's ``clkb`` directly, and the SR latch
-   and its buffers went to minimum size. On the schematic at tt this cut the energy from 638 to 358 fJ. The failures met on the way, each from ``signoff sim`` of the ``comparator`` bench:
+   The delay MIMs, the share-pulse MIM on ``clkdd`` and four of the FIA's clock inverters are gone. One poly
+   resistor (``xrtap`` and ``xrdelay``, 0.35 µm xhigh poly) now delays ``clkb`` into a few femtofarads of
+   gates. The tap near its driven end, buffered twice, ends the share pulse, and the far end feeds a NOR with
+   ``clkb`` whose output two inverters square up into the latch clock. The quench became a NAND of ``clk`` and
+   the latch's ``done_n``, which drives the FIA's ``clkb`` directly, and the SR latch and its buffers went to
+   minimum size. On the schematic at tt this cut the energy from 638 to 358 fJ. The failures met on the way,
+   each from ``signoff sim`` of the ``comparator`` bench:
 
    - With the share switches gated straight from the delay node, their gate fell below the share node
      plus a threshold within a nanosecond at ss, 0 C, and the sharing stopped half done. The FIA output CM
@@ -265,20 +324,19 @@ Latch-clock delay without MIM loads
    - Magic's full DRC style stays selected for the GDS output and drops the resistors' urpm layer, so LVS
      saw two generic poly resistors. The layout script now writes the GDS before the rule check.
 
-   On the extraction the energy per decision at tt fell from 1220 to 992 fJ
-   (``signoff sim signoff/analysis/comparator.toml comparator_budget --corner tt``). The drawn clock wiring is now the
-   largest part: 28 fF on ``fia_clkb``, 22 fF on ``share_gate``, 18 fF on ``clkd`` and 11 fF on
-   ``latch_clk``, mostly lanes that run the width of the FIA rows to the clock risers at its right edge.
-   The table gives both columns from the same bench, the schematic one with ``--schematic``.
-   Two further attempts redrew only the wiring. Reordering the FIA rows' clock lanes so that no two clocks
-   of opposite phase lie side by side, with an empty lane between ``clkd`` and the others, and joining the
-   clock rows' NMOS and PMOS drains of ``fia_clkb`` and ``share_gate`` by short risers so that one lane
-   each runs to the right edge, gave 939 fJ at tt. The same without the empty lane gave 961 fJ. Both raised
-   the offset change over CM at ss_cold to 4.44 and 3.56 mV (five samples, extracted), against 0.95 mV,
-   because the share gate's edge, on a 22 fF lane driven by a minimum inverter, moved with its neighbours.
-   The drawing stays at 992 fJ.
+   On the extraction the energy per decision at tt fell from 1220 to 992 fJ (``signoff sim
+   signoff/analysis/comparator.toml comparator_budget --corner tt``). The drawn clock wiring is now the
+   largest part: 28 fF on ``fia_clkb``, 22 fF on ``share_gate``, 18 fF on ``clkd`` and 11 fF on ``latch_clk``,
+   mostly lanes that run the width of the FIA rows to the clock risers at its right edge. Two further attempts
+   redrew only the wiring. Reordering the FIA rows' clock lanes so that no two clocks of opposite phase lie
+   side by side, with an empty lane between ``clkd`` and the others, and joining the clock rows' NMOS and PMOS
+   drains of ``fia_clkb`` and ``share_gate`` by short risers so that one lane each runs to the right edge,
+   gave 939 fJ at tt. The same without the empty lane gave 961 fJ. Both raised the offset change over CM at
+   ss_cold to 4.44 and 3.56 mV (five samples, extracted), against 0.95 mV, because the share gate's edge, on a
+   22 fF lane driven by a minimum inverter, moved with its neighbours. The drawing stays at 992 fJ. The table
+   gives both columns from the same bench, the schematic one with ``--schematic``.
 
-   ==========================================================  =========  ==
+   ==========================================================  =========  =========
    Part, after the delay redesign                              Extracted  Schematic
    ==========================================================  =========  =========
    Clock inverter and FIA clock (clkb, clkd)                   183 fJ     55 fJ
@@ -290,7 +348,7 @@ Latch-clock delay without MIM loads
    SR latch, output buffers and done_n                         126 fJ     56 fJ
    Total                                                       992 fJ     358 fJ
    ==========================================================  =========  =========
-=======
+
 Reservoir plates over the accepted input range
    An input CM of 0.8 to 1.0 V with pins anywhere from 0 V to vdda puts the comparator at CM 0.2 to 1.0 V
    and at inputs on the rails, and ``comparator_stress`` now covers these cases. On the schematic the top
@@ -347,8 +405,7 @@ Supply order
    (``comparator_power_up``, schematic). Their n-well is now on vref, drawn as two islands with their own
    taps on the source column, 1.3 µm from the row's vdda well. On the extraction, with each supply ramped
    over 1 µs, vref draws at most 1.74 µA when it rises first and 2.07 µA when vdda does, and the least
-   junction margin is 184 mV (``signoff sim signoff/amesar.toml comparator_power_up --corner
-   tt,ss_cold,ff_hot``).
+   junction margin is 188 mV (``signoff run signoff/amesar.toml`` in CI).
 
 Converter
 ---------

@@ -308,8 +308,9 @@ moved below CM 0.3 V, and a second set of DC inputs with five mismatch samples.
        delays.
      - erodes margin
      - A budget by part, then a latch-clock delay from a poly resistor without MIM loads, one clock
-       inverter less, a NAND quench, a minimum SR latch and shorter clock lanes: 939 fJ. The stretch row
-       stays pending with its attempts.
+       inverter less, a NAND quench and a minimum SR latch: 993 fJ. Two redrawings of the clock lanes
+       reached 939 and 961 fJ but raised the offset change over CM. The stretch row stays pending with
+       its three attempts.
      - ``comparator_budget`` and the ``comparator`` bench's energy at tt on the extraction; the tables in
        the design notes, Energy by part and Latch-clock delay without MIM loads.
    * - R23

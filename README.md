@@ -20,44 +20,51 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit 467a942, which differs
-from this revision only in the documents that the run generated, unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit f3b773f, which differs
+from this revision only in its documents, unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | extracted | 7.83 ns | 17.58 ns | 4.73 ns |
-| Decision time ratio over CM | ≤ 3 | extracted | 1.08 | 1.18 | 1.05 |
-| Comparator alone, decision time at 1 mV, CM 0.3 and 0.9 V (`signoff run signoff/comparator.toml`) | ≤ 20 ns | extracted | 7.78 ns | 17.68 ns | 4.66 ns |
-| FIA gain at the latch clock, CM 0.3 to 0.9 V (project) | ≥ 4 | extracted | 9.65 | 5.32 | 11.40 |
-| Comparator hysteresis (project) | ≤ 0.1 LSB | extracted | 0 LSB | 0.002 LSB | 0.002 LSB |
-| Comparator offset change over CM, 5 mismatch samples (project) | ≤ 1 mV (tt) | extracted | 1.79 mV, pending | | |
-| DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.40 LSB | 0.46 LSB | 0.58 LSB |
+| Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | extracted | 10.85 ns | 17.49 ns | 8.21 ns |
+| Decision time ratio over CM | ≤ 3 | extracted | 1.04 | 1.05 | 1.03 |
+| Comparator alone, decision time at 1 mV, CM 0.3 and 0.9 V (`signoff run signoff/comparator.toml`) | ≤ 20 ns | extracted | 10.62 ns | 17.17 ns | 8.06 ns |
+| FIA gain at the latch clock, CM 0.3 to 0.9 V (project) | ≥ 4 | extracted | 11.60 | 5.98 | 14.30 |
+| FIA gain at 85 C, 1.62 V (project) | ≥ 4 | extracted | | 9.70 | 9.91 |
+| Comparator hysteresis (project) | ≤ 0.1 LSB | extracted | 0 LSB | 0 LSB | 0 LSB |
+| Comparator offset change over CM, 5 mismatch samples (project) | ≤ 1 mV | extracted | 0.47 mV | 0.94 mV | 0.27 mV |
+| DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.46 LSB | 0.46 LSB |
 | DC line error, 5 mismatch samples (project) | ≤ 1 LSB (tt) | converter | 0.49 LSB | | |
-| Code step across codes 256, 512 and 768, inputs 0.5 LSB apart, 5 mismatch samples (project, `signoff sim signoff/amesar.toml adc_transitions --samples 5`) | ≤ 1 | converter | 2, pending | 3, pending | |
-| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.40 LSB | 0.46 LSB | 0.58 LSB |
-| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | converter | 0.16 nA | 0.13 nA | 0.50 nA |
-| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | converter | 1.67 µW | | |
-| Offset, untrimmed (no mismatch) | reported | converter | −0.25 LSB | −0.125 LSB | −0.125 LSB |
-| Gain error, untrimmed | reported | converter | +1.62 % | +1.29 % | +2.10 % |
-| Junction forward bias margin to 0.3 V, comparator (project) | ≥ 0 mV | extracted | 75.6 mV | 26.4 mV | 55.3 mV |
-| Gate voltage margin to vdda + 0.1 V, comparator (project) | ≥ 0 mV | extracted | −144 mV | −160 mV | −115 mV, pending |
+| Code step across codes 256, 512 and 768, inputs 0.5 LSB apart, 5 mismatch samples (project; tt from `signoff sim signoff/amesar.toml adc_transitions --corner tt --samples 5`) | ≤ 1 (ss_cold) | converter | 1 | 1 | |
+| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.46 LSB | 0.46 LSB |
+| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | converter | 0.15 nA | 0.12 nA | 0.51 nA |
+| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | converter | 1.45 µW | | |
+| Offset, untrimmed (no mismatch) | reported | converter | −0.125 LSB | −0.125 LSB | −0.25 LSB |
+| Gain error, untrimmed | reported | converter | +1.62 % | +1.29 % | +2.06 % |
+| Junction forward bias margin to 0.3 V, comparator, CM 0.2 to 1.0 V and inputs at the rails (project) | ≥ 0 mV | extracted | 9.6 mV | −30.6 mV, pending | −14.0 mV, pending |
+| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −43.9 mV, pending | −15.2 mV, pending |
+| Gate and drain-source margin to vdda + 0.1 V, comparator, same cases (project) | ≥ 0 mV | extracted | −196 mV, pending | −232 mV, pending | −209 mV, pending |
+| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −243 mV, pending | −212 mV, pending |
+| Supply order, vref first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 190 mV, 1.26 µA | 193 mV, 1.74 µA | 188 mV, 0.72 µA |
+| Supply order, vdda first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 258 mV, 1.43 µA | 266 mV, 2.07 µA | 251 mV, 0.76 µA |
 | Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.1, 12.5 mV | 41.5, 12.4 mV | 72.6, 15.3 mV |
-| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 211 µV | 240 µV | 232 µV |
-| Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 1220 fJ | | |
-| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.70 dB | 60.74 dB | 60.61 dB |
+| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 187 µV | 222 µV | 200 µV |
+| Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 993 fJ, pending | | |
+| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.79 dB | 60.98 dB | 60.75 dB |
 | Model against transistors, eight DC inputs | ≤ 1 LSB | model, converter | 1 LSB | 0 LSB | 1 LSB |
 | Logic bench failures, around the model at typical parameters | 0 | RTL | 0 | | |
 | Routed SAR logic: violations, setup and hold slack at the slow and fast corners with a 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | flow | 0, 8.76 ns, 0.29 ns | | |
 
-The DC line error at tt equals the quantization floor of the eight inputs (0.405 LSB, printed by the bench as
-`floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. With 30 mismatch
-samples at tt (`make mc`, `doc/mc.rst`), the comparator offset has a sigma of 2.1 LSB, its change over CM a
-mean of 0.76 mV with 8 of 30 samples above 1 mV, and the DC line error is at most 0.49 LSB. At the skewed
-corners and the crossings of supply and temperature (`make corners`, `doc/corners.rst`) every converter and
-comparator row holds; the sampler's junction and gate margins miss at some of them. Rows that are not met or
+The DC line error at tt lies 0.08 LSB above the quantization floor of the eight inputs (0.405 LSB, printed by
+the bench as `floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. With 30
+mismatch samples at tt (`make mc`, `doc/mc.rst`), the comparator offset has a sigma of 1.9 LSB, its change over
+CM a mean of 0.57 mV with 3 of 30 samples above 1 mV (at most 1.6 mV), and the DC line error is at most
+0.49 LSB. At the skewed corners and the crossings of supply and temperature (`make corners`, `doc/corners.rst`)
+every converter row and every comparator row of decision time, FIA gain and sign holds. The comparator's
+junction and gate margins miss there as at the sign-off corners, down to −64 mV and −263 mV at fs, 0 C, 1.98 V,
+and the sampler's junction and gate margins miss at some of them. Rows that are not met or
 not built yet, with their reasons, are listed in `signoff/pending`.
 
 ![Comparator layout](doc/comparator_layout.png)
@@ -121,6 +128,9 @@ To run one bench at one corner while designing, use `signoff sim signoff/amesar.
 | data[9:0] | out | straight binary, 1023 at +1.2 V |
 | valid | out | high for one clock after each conversion |
 
+vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
+comparator is forward biased by more than 0.12 V (`comparator_power_up`).
+
 ## Operation
 
 A conversion takes 16 clocks. The sampler tracks in cycles 0 to 4 and opens on the rising edge that starts
@@ -155,16 +165,14 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone of commit 467a942 with an empty HOME, took 1233 s of wall
-time on 8 cores, against the 30-minute budget. Most of it is `signoff run signoff/amesar.toml`: 729 s for its
-rows and 456 s for its three planted faults, of which the DAC fault's 15 reruns of the SNDR bench take the
-most. Run alone in one ngspice thread, the longest deck, `adc_wake` at ss_cold, took 278 s of CPU time
-(274.1 s user, 4.2 s system, at commit 90141b6), under the 5 CPU-minute budget for a long deck. The longest
-command bench, `model_agreement` at ss_cold, took 176 s of CPU time (172.8 s user, 2.9 s system, beside two
-sampler runs), of which the `adc_dc` deck takes about 130 s and the parameter script the rest. One
-mismatch sample of `adc_transitions` at tt (nine conversions) took 114 s of CPU time run alone in one ngspice
-thread (112.7 s user, 1.7 s system), and the row's ten samples at tt and ss_cold took 1292 s of CPU time
-between them (`signoff sim` with `-j 2`, outside CI). `make mc`
-(6 jobs) and `make corners` (2 jobs) run outside CI; side by side they took about 40 and 20 minutes.
+A whole CI run, `bash .ci/run` on a fresh clone of commit f3b773f with an empty HOME, took 1427 s of wall
+time on 8 cores (7858 s user, 81 s system), against the 25-minute budget. Most of it is `signoff run
+signoff/amesar.toml`: 928 s for its rows and 447 s for its three planted faults. The longest decks are `adc_wake` at each corner (about 250 s of wall
+time each in that run). Run again alone in one ngspice thread from that run's folder, `adc_wake` at tt took
+241 s of CPU time (237.2 s user, 3.3 s system, beside `make mc` and `make corners`), under the 5 CPU-minute
+budget for a long deck. The rows with mismatch run 15 samples of `comparator_offset`, 136 to 155 s of wall time
+each with its 10 halvings, and five of `adc_transitions` at ss_cold, 119 to 132 s each. `make mc` (6 jobs) and `make
+corners` (2 jobs) run outside CI; side by side they took about 25 and 26 minutes.
 
-The datasheet, `doc/datasheet.md`, and its plots were written by `make datasheet` in that CI run.
+The datasheet, `doc/datasheet.md`, and its plots were written by `scripts/datasheet.py` from that CI run's
+folder, with the datasheet template of this revision.

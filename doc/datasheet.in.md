@@ -26,6 +26,9 @@ sampler and DAC with the extracted comparator, and the SAR logic in Icarus throu
 | data[9:0] | out | straight binary, 1023 at +1.2 V |
 | valid | out | high for one clock after each conversion |
 
+vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
+comparator is forward biased by more than 0.12 V (`comparator_power_up`).
+
 ## Operation
 
 A conversion takes 16 clocks, so a 1.6 MHz clock gives 100 kS/s. The sampler tracks in cycles 0 to 4 and
@@ -105,13 +108,13 @@ the first cut showed on SKY130.
 
 | Change | Reason |
 |---|---|
-| The FIA outputs are cleared to vss in reset and start near 0.9 V by sharing with 64 fF capacitors precharged to vref | Outputs reset to a rail leave either the NMOS latch pair or one half of the pair without gate drive at some input CM. Sharing sets a level inside the window where both halves conduct without a static bias |
+| The FIA outputs are cleared to vss in reset and start near 0.9 V by sharing with 80 fF capacitors precharged to vref, whose switches sit in an n-well on vref | Outputs reset to a rail leave either the NMOS latch pair or one half of the pair without gate drive at some input CM. Sharing sets a level inside the window where both halves conduct without a static bias |
 | The pair sources are cleared to vss in reset | Floating sources crept in subthreshold and gave the comparator a memory of its last decision |
 | The tail switches open once the latch has decided | A reservoir left connected for the whole clock-high phase drains to the pair's thresholds and wastes its charge |
 | LVT NMOS and standard-threshold PMOS in the pair | HVT devices left the pair far below threshold at ss, 0 C, 1.62 V and the FIA gain fell to 2 to 4 |
-| The latch clock is delayed by two inverters loaded with MIM capacitors | The FIA needs a few nanoseconds of integration before the latch fires for a gain of at least 4 at every corner |
+| The latch clock is delayed by a poly resistor into a few femtofarads of gates, whose tap also ends the share pulse | The FIA needs a few nanoseconds of integration before the latch fires for a gain of at least 4 at every corner. Inverters loaded with MIM capacitors did this at about 290 fJ per decision of the extracted 1220 fJ |
 | A NAND SR latch holds the decision through reset | The SAR logic reads the decision on the next rising clock edge |
-| The reservoir is charged to vdda, and at high input CM the tail switches see more than vdda gate to source (an open row) | A reservoir charged to vref kept every voltage within the rails, but the FIA gain at CM 0.3 V fell below 2.5 and the latch failed |
+| The reservoir is charged to vdda, and over the accepted input CM the plate switches see more than vdda + 0.1 V and their junctions up to 0.34 V of forward bias (open rows) | A reservoir charged to vref kept every voltage within the rails, but the FIA gain at CM 0.3 V fell below 2.5 and the latch failed. 5 V tail switches, plate-tied wells and plate-referred tail drive were tried and missed too |
 
 ### Reservoir capacitance
 

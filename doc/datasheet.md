@@ -9,7 +9,7 @@ comparator made of a dynamic floating inverter amplifier (FIA) driving a StrongA
 bias, so it draws only leakage between conversions and in power-down. It runs from 1.62 to 1.98 V and 0 to
 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
-Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-25 14:52 UTC, checked out at 467a942, unless the text names another run. The source column
+Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-25 20:40 UTC, checked out at f3b773f, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
 an xschem schematic with estimated wire loads, "converter" is the whole converter on transistors (schematic
 sampler and DAC with the extracted comparator, and the SAR logic in Icarus through ngspice's d_cosim), and
@@ -19,7 +19,7 @@ sampler and DAC with the extracted comparator, and the SAR logic in Icarus throu
 
 | Pin | Direction | Function |
 |---|---|---|
-| vinp, vinn | analog in | differential input, each pin 0.3 to 1.5 V |
+| vinp, vinn | analog in | differential input, ±1.2 V full scale at a common mode of 0.8 to 1.0 V, each pin anywhere from 0 V to vdda |
 | vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
 | vdda, vddd, vss | supply | analog supply, logic supply, common ground |
 | clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
@@ -28,13 +28,19 @@ sampler and DAC with the extracted comparator, and the SAR logic in Icarus throu
 | data[9:0] | out | straight binary, 1023 at +1.2 V |
 | valid | out | high for one clock after each conversion |
 
+vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
+comparator is forward biased by more than 0.12 V (`comparator_power_up`).
+
 ## Operation
 
 A conversion takes 16 clocks, so a 1.6 MHz clock gives 100 kS/s. The sampler tracks in cycles 0 to 4 and
 opens on the rising edge that starts cycle 5. From then on the comparator is clocked while clk is low, half
 a clock after the sampler opened or the DAC last switched. Each rising edge from cycle 6 to 15 registers
 the decision of the cycle before, MSB first, and for bits 9 to 1 switches the capacitor of the higher side
-from vref to vss. The top-plate common mode therefore falls from 0.9 V toward 0.3 V during a conversion.
+from vref to vss. The top-plate common mode therefore falls by about 0.6 V during a conversion, from 0.9 V
+toward 0.3 V for an input at 0.9 V common mode. The converter accepts an input common mode of 0.8 to 1.0 V,
+so the comparator works from a common mode of 1.0 V down to 0.2 V, and with inputs beyond full scale each
+pin may be anywhere from 0 V to vdda. Inputs beyond full scale convert to 0 or 1023.
 On the next cycle 0, data loads and valid is high for one clock.
 
 | Cycle | sample | Comparator | DAC |
@@ -65,42 +71,49 @@ in signoff/pending.
 
 | Characteristic | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Comparator decision time at 1 mV, slowest over input common mode 0.3 to 0.9 V | ≤ 20 ns | extracted | 7.83 | 17.6 | 4.73 | met |
-| Slowest over fastest comparator decision time across input common mode 0.3 to 0.9 V | ≤ 3 | extracted | 1.08 | 1.18 | 1.05 | met |
-| Eight DC inputs, largest distance of a code from the line fitted through the codes, typical | ≤ 1 LSB | converter, extracted comparator | 0.405 |  |  | met |
-| Eight DC inputs, largest distance of a code from the line fitted through the codes | ≤ 2 LSB | converter, extracted comparator | 0.405 | 0.464 | 0.583 | met |
-| First conversion after power-down is released one clock before sampling, distance from the fitted line, typical | ≤ 1 LSB | converter, extracted comparator | 0.405 |  |  | met |
-| First conversion after power-down is released one clock before sampling, distance from the fitted line | ≤ 2 LSB | converter, extracted comparator | 0.405 | 0.464 | 0.583 | met |
-| Analog and reference supply current in power-down, schematic | ≤ 100 nA | converter, extracted comparator |  |  | 0.504 | met |
-| Analog and reference power at 100 kS/s, schematic | ≤ 2.5 uW | converter, extracted comparator | 1.67 |  |  | met |
-| Untrimmed offset, reported | reported | converter, extracted comparator | −0.250 | −0.125 | −0.125 | reported |
-| Untrimmed gain error, reported | reported | converter, extracted comparator | 1.62 | 1.29 | 2.10 | reported |
-| SNDR near Nyquist, model with mismatched DAC weights and the estimated comparator noise | ≥ 56 dB | model | 60.7 (worst of 5 samples) | 60.7 (worst of 5 samples) | 60.6 (worst of 5 samples) | met |
+| Comparator decision time at 1 mV, slowest over input common mode 0.3 to 0.9 V | ≤ 20 ns | extracted | 10.8 | 17.5 | 8.21 | met |
+| Slowest over fastest comparator decision time across input common mode 0.3 to 0.9 V | ≤ 3 | extracted | 1.04 | 1.05 | 1.03 | met |
+| Eight DC inputs, largest distance of a code from the line fitted through the codes, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 |  |  | met |
+| Eight DC inputs, largest distance of a code from the line fitted through the codes | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.464 | 0.464 | met |
+| First conversion after power-down is released one clock before sampling, distance from the fitted line, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 |  |  | met |
+| First conversion after power-down is released one clock before sampling, distance from the fitted line | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.464 | 0.464 | met |
+| Analog and reference supply current in power-down, schematic | ≤ 100 nA | converter, extracted comparator |  |  | 0.509 | met |
+| Analog and reference power at 100 kS/s, schematic | ≤ 2.5 uW | converter, extracted comparator | 1.45 |  |  | met |
+| Untrimmed offset, reported | reported | converter, extracted comparator | −0.125 | −0.125 | −0.250 | reported |
+| Untrimmed gain error, reported | reported | converter, extracted comparator | 1.62 | 1.29 | 2.06 | reported |
+| SNDR near Nyquist, model with mismatched DAC weights and the estimated comparator noise | ≥ 56 dB | model | 60.8 (worst of 5 samples) | 61.0 (worst of 5 samples) | 60.7 (worst of 5 samples) | met |
 | Largest difference between model and transistor codes over the eight DC inputs | ≤ 1 LSB | model and converter | 1 | 0 | 1 | met |
 | Failed checks of the self-checking logic bench | ≤ 0 | RTL and model | 0 |  |  | met |
 | Outputs unknown after reset in Icarus | ≤ 0 | RTL | 0 |  |  | met |
 | Violations left by the routed OpenROAD flow | ≤ 0 | routed layout | 0 |  |  | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 8.76 |  |  | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 0.290 |  |  | met |
-| Comparator input-referred noise, estimated from .noise, extracted | ≤ 400 uV | extracted | 211 | 240 | 232 | stretch, met |
-| Comparator energy per decision, extracted, typical | ≤ 300 fJ | extracted | 1220 |  |  | stretch, missed |
+| Comparator input-referred noise, estimated from .noise, extracted | ≤ 400 uV | extracted | 187 | 222 | 200 | stretch, met |
+| Comparator energy per decision, extracted, typical | ≤ 300 fJ | extracted | 993 |  |  | stretch, missed |
 | Comparator decisions of the wrong sign at ±1 mV (CM 0.3 to 0.9 V) and ±1.2 V (CM 0.9 V) | ≤ 0 | extracted | 0 | 0 | 0 | met |
 | Top-plate droop over 6 us with a 1.5 V pin, fast, 85 C, 1.62 V (0.5 LSB) | ≤ 1.17 mV | schematic |  |  | 0.0010 (1.62 V) | met |
 | Least margin of either top plate to VSS - 0.3 V and VDDA + 0.3 V, power-down entered in cycles 2 and 9 and on wake | ≥ 0 mV | converter, extracted comparator | 468 | 441 | 475 | met |
 | Top-plate error 250 ns after the MSB switches, through the 100 Ohm reference | ≤ 0.25 LSB | schematic | 0.0001 | 0 | 0.0003 | met |
-| Analog and reference supply current in power-down, each supply's drawn current counted, every corner | ≤ 100 nA | converter, extracted comparator | 0.155 | 0.126 | 0.504 | met |
+| Analog and reference supply current in power-down, each supply's drawn current counted, every corner | ≤ 100 nA | converter, extracted comparator | 0.150 | 0.122 | 0.509 | met |
 | Hold-step error over the eight DC inputs after a line fit, differential, the converter's budget beyond the floor | ≤ 0.4 LSB | schematic | 0.0040 | 0.0005 | 0.0195 | met |
-| FIA gain at the latch clock, slope between +1 and -1 mV at each CM from 0.3 to 0.9 V | ≥ 4 | extracted | 9.65 | 5.32 | 11.4 | met |
-| FIA gain at the crossings of slow and fast process with 85 C and 1.62 V | ≥ 4 | extracted |  | 9.35 (85 C, 1.62 V) | 8.78 (85 C, 1.62 V) | met |
-| Margin of the largest source or drain forward bias in the comparator to 0.3 V, +-1 mV at CM 0.3 and 0.9 V and full scale | ≥ 0 mV | extracted | 75.6 | 26.4 | 55.3 | met |
-| Margin of the largest gate-to-source or gate-to-drain voltage in the comparator to the corner's vdda + 0.1 V | ≥ 0 mV | extracted | −144 | −160 | −115 | open, listed in signoff/pending |
+| FIA gain at the latch clock, slope between +1 and -1 mV at each CM from 0.3 to 0.9 V | ≥ 4 | extracted | 11.6 | 5.98 | 14.3 | met |
+| FIA gain at the crossings of slow and fast process with 85 C and 1.62 V | ≥ 4 | extracted |  | 9.70 (85 C, 1.62 V) | 9.91 (85 C, 1.62 V) | met |
+| Margin of the largest source or drain forward bias in the comparator to 0.3 V, +-1 mV at CM 0.2 to 1.0 V, full scale and over range | ≥ 0 mV | extracted | 9.61 | −30.6 | −14.0 | open, listed in signoff/pending |
+| Least margin of any gate-to-source, gate-to-drain or drain-to-source voltage in the comparator to the corner's vdda + 0.1 V (5 V devices to 5 V and 10.5 V) | ≥ 0 mV | extracted | −196 | −232 | −209 | open, listed in signoff/pending |
+| Comparator junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −43.9 (0 C, 1.98 V) | −15.2 (0 C, 1.98 V) | open, listed in signoff/pending |
+| Comparator gate and drain-source margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −243 (0 C, 1.98 V) | −212 (0 C, 1.98 V) | open, listed in signoff/pending |
+| Comparator junction margin to 0.3 V while vref rises before vdda, each over 1 us | ≥ 0 mV | extracted | 190 | 193 | 188 | met |
+| Comparator junction margin to 0.3 V while vdda rises before vref, each over 1 us | ≥ 0 mV | extracted | 258 | 266 | 250 | met |
+| Largest vref current while vref rises before vdda over 1 us; charging the share capacitors takes about 1 uA, a forward-biased junction takes hundreds | ≤ 10 uA | extracted | 1.26 | 1.74 | 0.722 | met |
+| Largest vref current while vdda rises before vref over 1 us | ≤ 10 uA | extracted | 1.43 | 2.07 | 0.764 | met |
 | Margin of the largest source or drain forward bias in the samplers at 0.3 and 1.5 V pins to 0.3 V | ≥ 0 mV | schematic | 90.1 | 41.5 | 72.6 | met |
 | Margin of the largest gate-to-source or gate-to-drain voltage in the samplers at 0.3 and 1.5 V pins to the corner's vdda + 0.1 V | ≥ 0 mV | schematic | 12.5 | 12.4 | 15.3 | met |
 | Sampler junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 7.34 (0 C, 1.98 V, vddd 1.98) | 62.3 (0 C, 1.98 V, vddd 1.98) | met |
 | Sampler gate margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 2.37 (0 C, 1.98 V, vddd 1.98) | 10.1 (0 C, 1.98 V, vddd 1.98) | met |
-| Largest minus smallest comparator trip point over input common mode 0.3, 0.6 and 0.9 V, five mismatch samples | ≤ 1 mV | extracted | 1.79 (worst of 5 samples) |  |  | open, listed in signoff/pending |
-| Largest difference between the trip points after a high and after a low decision, CM 0.3 to 0.9 V | ≤ 0.1 LSB | extracted | 0 | 0.0021 | 0.0021 | met |
+| Largest minus smallest comparator trip point over input common mode 0.3, 0.6 and 0.9 V, five mismatch samples at each corner | ≤ 1 mV | extracted | 0.469 (worst of 5 samples) | 0.938 (worst of 5 samples) | 0.273 (worst of 5 samples) | met |
+| Largest difference between the trip points after a high and after a low decision, CM 0.3 to 0.9 V | ≤ 0.1 LSB | extracted | 0 | 0 | 0 | met |
 | Eight DC inputs, largest distance of a code from the fitted line, five mismatch samples, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 (worst of 5 samples) |  |  | met |
+| Largest code step across the transitions to codes 256, 512 and 768 between two inputs at most 0.5 LSB apart, five mismatch samples | ≤ 1 | converter, extracted comparator |  | 1 (worst of 5 samples) |  | met |
 
 The noise rows are estimates from `.noise` at frozen operating points, because ngspice has no periodic
 noise analysis and its devices are silent in a transient.
@@ -127,9 +140,9 @@ at the same corner. The codes of each are listed below, and the plot shows their
 | −0.786 V | 171 / 171 | 172 / 172 | 169 / 170 |
 | −0.471 V | 307 / 307 | 308 / 308 | 306 / 306 |
 | −0.157 V | 443 / 443 | 443 / 443 | 443 / 443 |
-| 0.157 V | 579 / 579 | 579 / 579 | 580 / 579 |
+| 0.157 V | 580 / 579 | 579 / 579 | 580 / 579 |
 | 0.471 V | 716 / 715 | 715 / 715 | 717 / 716 |
-| 0.786 V | 852 / 852 | 851 / 851 | 854 / 853 |
+| 0.786 V | 852 / 852 | 851 / 851 | 853 / 853 |
 | 1.10 V | 988 / 988 | 987 / 987 | 990 / 990 |
 
 ![Model minus transistor codes of the eight DC inputs](datasheet_code_error.png)
@@ -150,13 +163,13 @@ the first cut showed on SKY130.
 
 | Change | Reason |
 |---|---|
-| The FIA outputs are cleared to vss in reset and start near 0.9 V by sharing with 64 fF capacitors precharged to vref | Outputs reset to a rail leave either the NMOS latch pair or one half of the pair without gate drive at some input CM. Sharing sets a level inside the window where both halves conduct without a static bias |
+| The FIA outputs are cleared to vss in reset and start near 0.9 V by sharing with 80 fF capacitors precharged to vref, whose switches sit in an n-well on vref | Outputs reset to a rail leave either the NMOS latch pair or one half of the pair without gate drive at some input CM. Sharing sets a level inside the window where both halves conduct without a static bias |
 | The pair sources are cleared to vss in reset | Floating sources crept in subthreshold and gave the comparator a memory of its last decision |
 | The tail switches open once the latch has decided | A reservoir left connected for the whole clock-high phase drains to the pair's thresholds and wastes its charge |
 | LVT NMOS and standard-threshold PMOS in the pair | HVT devices left the pair far below threshold at ss, 0 C, 1.62 V and the FIA gain fell to 2 to 4 |
-| The latch clock is delayed by two inverters loaded with MIM capacitors | The FIA needs a few nanoseconds of integration before the latch fires for a gain of at least 4 at every corner |
+| The latch clock is delayed by a poly resistor into a few femtofarads of gates, whose tap also ends the share pulse | The FIA needs a few nanoseconds of integration before the latch fires for a gain of at least 4 at every corner. Inverters loaded with MIM capacitors did this at about 290 fJ per decision of the extracted 1220 fJ |
 | A NAND SR latch holds the decision through reset | The SAR logic reads the decision on the next rising clock edge |
-| The reservoir is charged to vdda, and at high input CM the tail switches see more than vdda gate to source (an open row) | A reservoir charged to vref kept every voltage within the rails, but the FIA gain at CM 0.3 V fell below 2.5 and the latch failed |
+| The reservoir is charged to vdda, and over the accepted input CM the plate switches see more than vdda + 0.1 V and their junctions up to 0.34 V of forward bias (open rows) | A reservoir charged to vref kept every voltage within the rails, but the FIA gain at CM 0.3 V fell below 2.5 and the latch failed. 5 V tail switches, plate-tied wells and plate-referred tail drive were tried and missed too |
 
 ### Reservoir capacitance
 
@@ -184,15 +197,15 @@ bracket it.
 
 | Corner | CM | C_RES·ΔV_S | Gain (7), weak inversion | Gain, simulated | G_m/I_D that gives it | FIA noise (8), weak inversion | FIA noise (8) at that G_m/I_D | FIA noise, estimate |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3 V | 20.8 fC | 41 | 9.8 | 7.0 /V | 132 µV | 271 µV | 210 µV |
-| tt | 0.6 V | 23.1 fC | 46 | 10.9 | 7.1 /V | 125 µV | 257 µV | 204 µV |
-| tt | 0.9 V | 23.7 fC | 47 | 11.1 | 7.0 /V | 124 µV | 255 µV | 203 µV |
-| ss_cold | 0.3 V | 14.3 fC | 31 | 5.4 | 5.6 /V | 145 µV | 349 µV | 237 µV |
-| ss_cold | 0.6 V | 14.6 fC | 32 | 6.6 | 6.8 /V | 143 µV | 314 µV | 217 µV |
-| ss_cold | 0.9 V | 18.0 fC | 39 | 6.9 | 5.7 /V | 129 µV | 308 µV | 221 µV |
-| ff_hot | 0.3 V | 23.6 fC | 39 | 11.6 | 7.4 /V | 148 µV | 272 µV | 231 µV |
-| ff_hot | 0.6 V | 24.3 fC | 40 | 12.4 | 7.6 /V | 146 µV | 263 µV | 229 µV |
-| ff_hot | 0.9 V | 25.2 fC | 42 | 12.3 | 7.3 /V | 143 µV | 264 µV | 228 µV |
+| tt | 0.3 V | 24.6 fC | 49 | 11.7 | 7.1 /V | 121 µV | 248 µV | 186 µV |
+| tt | 0.6 V | 26.6 fC | 53 | 12.3 | 6.9 /V | 117 µV | 242 µV | 182 µV |
+| tt | 0.9 V | 27.2 fC | 54 | 12.2 | 6.8 /V | 115 µV | 242 µV | 183 µV |
+| ss_cold | 0.3 V | 11.1 fC | 24 | 6.0 | 8.1 /V | 164 µV | 329 µV | 220 µV |
+| ss_cold | 0.6 V | 13.7 fC | 30 | 7.1 | 7.8 /V | 148 µV | 304 µV | 201 µV |
+| ss_cold | 0.9 V | 13.9 fC | 30 | 7.2 | 7.7 /V | 147 µV | 302 µV | 202 µV |
+| ff_hot | 0.3 V | 36.3 fC | 60 | 14.5 | 6.0 /V | 119 µV | 243 µV | 197 µV |
+| ff_hot | 0.6 V | 36.6 fC | 61 | 15.1 | 6.2 /V | 119 µV | 238 µV | 198 µV |
+| ff_hot | 0.9 V | 36.9 fC | 61 | 15.0 | 6.1 /V | 118 µV | 239 µV | 199 µV |
 
 ## Layout
 
