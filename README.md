@@ -170,7 +170,8 @@ time on 8 cores (7858 s user, 81 s system), against the 25-minute budget. Most o
 signoff/amesar.toml`: 928 s for its rows and 447 s for its three planted faults. The longest decks are `adc_wake` at each corner (about 250 s of wall
 time each in that run). Run again alone in one ngspice thread from that run's folder, `adc_wake` at tt took
 241 s of CPU time (237.2 s user, 3.3 s system, beside `make mc` and `make corners`), under the 5 CPU-minute
-budget for a long deck. The rows with mismatch run 15 samples of `comparator_offset`, 136 to 155 s of wall time
+budget for a long deck. A second run, of commit 9ea5236, which changed only documents, took 1524 s (25:24), so
+the whole run sits at the 25-minute budget within its run-to-run spread. The rows with mismatch run 15 samples of `comparator_offset`, 136 to 155 s of wall time
 each with its 10 halvings, and five of `adc_transitions` at ss_cold, 119 to 132 s each. `make mc` (6 jobs) and `make
 corners` (2 jobs) run outside CI; side by side they took about 25 and 26 minutes.
 
