@@ -371,6 +371,7 @@ proc twin {channel net} {
 # Transistors and their stubs to lanes
 foreach {row net} $straps {set strapped($row.$net) 1}
 set stubs {}
+set island_taps {}
 foreach {row inst well} $islands {set island_of($row.$inst) $well}
 foreach {row inst device share x gate left right} $devices {
     lassign [dict get $size $device] model width length
