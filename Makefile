@@ -121,7 +121,7 @@ unit: netlist
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit logic-test signoff datasheet
+test: unit signoff datasheet
 
 clean:
 	rm -rf build spec

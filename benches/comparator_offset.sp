@@ -2,22 +2,23 @@ Comparator trip point over input common mode, after a high and after a low decis
 
 .include comparator_rig.spice
 
-* Six pairs of decisions, 1.6 us each: a preceding decision at lead, then the test decision at dK.
-* Pairs 1 and 2 are at CM 0.3 V, 3 and 4 at 0.6 V, 5 and 6 at 0.9 V. Odd pairs lead high, even pairs low.
+* Six pairs of decisions, 1.6 us each: a preceding decision of sign lK at lead, then the test decision at dK.
+* Pairs 1 and 4 are at CM 0.3 V, 2 and 5 at 0.6 V, 3 and 6 at 0.9 V.
 .param lead=40m
+.param l1=1 l2=1 l3=1 l4=-1 l5=-1 l6=-1
 .param d1=0 d2=0 d3=0 d4=0 d5=0 d6=0
-Vinp inp_src 0 pwl(0 {0.3+lead/2} 863n {0.3+lead/2} 868n {0.3+d1/2}
-+ 1600n {0.3+d1/2} 1605n {0.3-lead/2} 2463n {0.3-lead/2} 2468n {0.3+d2/2}
-+ 3200n {0.3+d2/2} 3205n {0.6+lead/2} 4063n {0.6+lead/2} 4068n {0.6+d3/2}
-+ 4800n {0.6+d3/2} 4805n {0.6-lead/2} 5663n {0.6-lead/2} 5668n {0.6+d4/2}
-+ 6400n {0.6+d4/2} 6405n {0.9+lead/2} 7263n {0.9+lead/2} 7268n {0.9+d5/2}
-+ 8000n {0.9+d5/2} 8005n {0.9-lead/2} 8863n {0.9-lead/2} 8868n {0.9+d6/2})
-Vinn inn_src 0 pwl(0 {0.3-lead/2} 863n {0.3-lead/2} 868n {0.3-d1/2}
-+ 1600n {0.3-d1/2} 1605n {0.3+lead/2} 2463n {0.3+lead/2} 2468n {0.3-d2/2}
-+ 3200n {0.3-d2/2} 3205n {0.6-lead/2} 4063n {0.6-lead/2} 4068n {0.6-d3/2}
-+ 4800n {0.6-d3/2} 4805n {0.6+lead/2} 5663n {0.6+lead/2} 5668n {0.6-d4/2}
-+ 6400n {0.6-d4/2} 6405n {0.9-lead/2} 7263n {0.9-lead/2} 7268n {0.9-d5/2}
-+ 8000n {0.9-d5/2} 8005n {0.9+lead/2} 8863n {0.9+lead/2} 8868n {0.9-d6/2})
+Vinp inp_src 0 pwl(0 {0.3+l1*lead/2} 863n {0.3+l1*lead/2} 868n {0.3+d1/2}
++ 1600n {0.3+d1/2} 1605n {0.6+l2*lead/2} 2463n {0.6+l2*lead/2} 2468n {0.6+d2/2}
++ 3200n {0.6+d2/2} 3205n {0.9+l3*lead/2} 4063n {0.9+l3*lead/2} 4068n {0.9+d3/2}
++ 4800n {0.9+d3/2} 4805n {0.3+l4*lead/2} 5663n {0.3+l4*lead/2} 5668n {0.3+d4/2}
++ 6400n {0.3+d4/2} 6405n {0.6+l5*lead/2} 7263n {0.6+l5*lead/2} 7268n {0.6+d5/2}
++ 8000n {0.6+d5/2} 8005n {0.9+l6*lead/2} 8863n {0.9+l6*lead/2} 8868n {0.9+d6/2})
+Vinn inn_src 0 pwl(0 {0.3-l1*lead/2} 863n {0.3-l1*lead/2} 868n {0.3-d1/2}
++ 1600n {0.3-d1/2} 1605n {0.6-l2*lead/2} 2463n {0.6-l2*lead/2} 2468n {0.6-d2/2}
++ 3200n {0.6-d2/2} 3205n {0.9-l3*lead/2} 4063n {0.9-l3*lead/2} 4068n {0.9-d3/2}
++ 4800n {0.9-d3/2} 4805n {0.3-l4*lead/2} 5663n {0.3-l4*lead/2} 5668n {0.3-d4/2}
++ 6400n {0.3-d4/2} 6405n {0.6-l5*lead/2} 7263n {0.6-l5*lead/2} 7268n {0.6-d5/2}
++ 8000n {0.6-d5/2} 8005n {0.9-l6*lead/2} 8863n {0.9-l6*lead/2} 8868n {0.9-d6/2})
 
 * Clock the pair as the converter does, 625 ns from one decision to the next
 * The sampler tracks for 150 ns while the clock is low, so the test input is sampled afresh between the two
@@ -43,35 +44,69 @@ Vclk clk_src 0 pwl(0 0 550n 0 551n {vdd} 862n {vdd} 863n 0 1175n 0 1176n {vdd} 1
 .control
 set num_threads=1
 
-* Bracket every trip point within +-20 mV and halve it 10 times, to 39 uV
+* Search in three stages. The first halves a +-20 mV bracket around each CM's trip point after a high
+* decision 10 times, to 39 uV, in pairs 1 to 3 alone. The second tests both ends of each bracket after a
+* low decision in all six pairs: where the ends decide apart, the trip point after a low decision lies in
+* the same bracket. Otherwise the third stage searches it as the first did, after low decisions.
 setplot const
 let bracket = 20e-3
-let low = -bracket * unitvec(6)
-let high = bracket * unitvec(6)
+let after_high = vector(3)
+let after_low = vector(3)
+let high_ends = vector(6)
 let lead_wrong = 0
 let unresolved = 0
+let low = -bracket * unitvec(3)
+let high = bracket * unitvec(3)
+let stage = 1
 let step = 1
-while step le 10
+while stage lt 4
+
+  * Set the leads and trials of this run
   setplot const
-  let trial = (low + high) / 2
+  let leads = -1 * unitvec(6)
+  let trials = vector(6) * 0
+  let pairs = 3
+  let index = 0
+  while index lt 3
+    if stage eq 1
+      let leads[index] = 1
+    end
+    if stage eq 2
+      let trials[index] = low[index]
+      let trials[index + 3] = high[index]
+    else
+      let trials[index] = (low[index] + high[index]) / 2
+    end
+    let index = index + 1
+  end
+  if stage eq 2
+    let pairs = 6
+  end
+  let pair = 0
+  foreach name l1 l2 l3 l4 l5 l6
+    let value = leads[pair]
+    alterparam $name = $&value
+    let pair = pair + 1
+  end
   let pair = 0
   foreach name d1 d2 d3 d4 d5 d6
-    let value = trial[pair]
+    let value = trials[pair]
     alterparam $name = $&value
     let pair = pair + 1
   end
   reset
-  echo "comparator_offset: step $&step of 10"
-  tran 20n 9.6u
+  let stop = pairs * 1.6e-6
+  echo "comparator_offset: stage $&stage, step $&step, $&pairs pairs"
+  tran 20n $&stop
 
   * Read both decisions of each pair 5 ns before the clock falls
   let half = v(vdda_comp)[0] / 2
   let out_diff = v(outp) - v(outn)
-  let decided = vector(6)
-  let lead_sign = vector(6)
+  let decided = vector(6) * 0
+  let lead_sign = vector(6) * 0
   let unsure = 0
   let pair = 0
-  while pair lt 6
+  while pair lt const.pairs
     let lead_at = pair * 1.6e-6 + 857e-9
     let test_at = pair * 1.6e-6 + 1482e-9
     let lead_out = 99
@@ -89,24 +124,62 @@ while step le 10
   end
   set run = $curplot
 
-  * Narrow each bracket toward its trip point
+  * Count the preceding decisions of the wrong sign
   setplot const
-  compose expected values 1 0 1 0 1 0
-  let lead_wrong = lead_wrong + mean(abs({$run}.lead_sign - expected)) * 6
+  let index = 0
+  while index lt pairs
+    let lead_wrong = lead_wrong + abs({$run}.lead_sign[index] - (leads[index] gt 0))
+    let index = index + 1
+  end
   let unresolved = unresolved + {$run}.unsure
-  let high = {$run}.decided * trial + (1 - {$run}.decided) * high
-  let low = {$run}.decided * low + (1 - {$run}.decided) * trial
+
+  * Narrow each bracket toward its trip point, or check the ends after low decisions
+  if stage eq 2
+    let contained = 1
+    let index = 0
+    while index lt 3
+      let contained = contained * (1 - {$run}.decided[index]) * {$run}.decided[index + 3]
+      let index = index + 1
+    end
+    if contained eq 1
+      let after_low = after_high
+      let stage = 4
+    else
+      echo "comparator_offset: a trip point after a low decision lies outside its bracket, searching it"
+      let low = -bracket * unitvec(3)
+      let high = bracket * unitvec(3)
+      let stage = 3
+      let step = 1
+    end
+  else
+    let index = 0
+    while index lt 3
+      let verdict = {$run}.decided[index]
+      let high[index] = verdict * trials[index] + (1 - verdict) * high[index]
+      let low[index] = verdict * low[index] + (1 - verdict) * trials[index]
+      let index = index + 1
+    end
+    let step = step + 1
+    if step gt 10
+      if vecmax(abs((low + high) / 2)) gt bracket * 0.999
+        echo "error: comparator_offset: a trip point lies outside +-20 mV"
+        quit 1
+      end
+      if stage eq 1
+        let after_high = (low + high) / 2
+        let stage = 2
+      else
+        let after_low = (low + high) / 2
+        let stage = 4
+      end
+      let step = 1
+    end
+  end
   destroy $run
-  let step = step + 1
 end
 
-* Refuse a trip point outside the bracket or a preceding decision of the wrong sign
+* Refuse a preceding decision of the wrong sign
 setplot const
-let trip = (low + high) / 2
-if vecmax(abs(trip)) gt bracket * 0.999
-  echo "error: comparator_offset: a trip point lies outside +-20 mV"
-  quit 1
-end
 echo "lead_wrong_decisions = $&lead_wrong"
 echo "unresolved_decisions = $&unresolved"
 if lead_wrong gt 0
@@ -120,14 +193,14 @@ let offset = vector(3)
 let hysteresis = vector(3)
 let index = 0
 foreach cm 0p3 0p6 0p9
-  let after_high = trip[2 * index] * 1e3
-  let after_low = trip[2 * index + 1] * 1e3
-  let offset[index] = (after_high + after_low) / 2
-  let hysteresis[index] = abs(after_high - after_low) / (lsb * 1e3)
+  let trip_high = after_high[index] * 1e3
+  let trip_low = after_low[index] * 1e3
+  let offset[index] = (trip_high + trip_low) / 2
+  let hysteresis[index] = abs(trip_high - trip_low) / (lsb * 1e3)
   let value = offset[index]
   let spread = hysteresis[index]
-  echo "trip_after_high_mv_cm_$cm = $&after_high"
-  echo "trip_after_low_mv_cm_$cm = $&after_low"
+  echo "trip_after_high_mv_cm_$cm = $&trip_high"
+  echo "trip_after_low_mv_cm_$cm = $&trip_low"
   echo "offset_mv_cm_$cm = $&value"
   echo "hysteresis_lsb_cm_$cm = $&spread"
   let index = index + 1

@@ -481,6 +481,40 @@ Bench and script faults
 - signoff sets no ``SIGNOFF_SEED`` for a run without mismatch, so the first ``model_agreement`` run stopped
   before any simulation. The model then draws its comparator noise from seed 1.
 
+CI time at its budget
+~~~~~~~~~~~~~~~~~~~~~
+
+Whole CI runs on fresh clones of f3b773f and 9ea5236 took 1427 and 1524 s against the 25-minute budget. A
+``signoff run signoff/amesar.toml`` of 81f1278 on a slower 8-core machine (2906 s of wall time, 17733 s
+of user time) showed where the time went:
+
+- ``comparator_offset`` ran 18 times (five mismatch samples and the nominal case at each corner), about
+  340 s each with eight runs side by side, a third of the rows' CPU time. Each of its 10 halvings
+  simulated all six pairs of decisions.
+- signoff divides the cores among a configuration's planted faults, so with three faults the DAC fault's
+  15 SNDR reruns ran two at a time and took 733 s after the rows had ended.
+- The noise estimate's transient, run by ``comparator_noise`` and by the parameter script of every SNDR
+  and agreement run, held a 0.1 ns step limit over 720 ns.
+
+The fixes keep every figure within its bench's resolution:
+
+- ``comparator_offset`` now halves the three trip points after a high decision in pairs 1 to 3 alone, in
+  transients of half the length, then tests both ends of each final bracket after a low decision in one
+  full transient. Only where the ends do not decide apart does it search the trips after a low decision
+  as well. Against the earlier deck (``signoff sim signoff/amesar.toml comparator_offset --corner
+  tt,ss_cold,ff_hot``, nominal and five samples at each corner), every trip point came out the same
+  except one in each of samples 1 and 2 at ss_cold, which moved by one 39 µV step after a high decision.
+  Those two samples then searched their trips after a low decision too, and read a hysteresis of
+  0.017 LSB. The 18 runs take about 60 % of the CPU time.
+- The comparator's delay-resistor fault moved to ``signoff/comparator.toml``, where it fails the decision
+  time of the comparator alone (22.3 ns at tt and 34.6 ns at ss_cold against 20 ns, ``signoff sim
+  signoff/comparator.toml comparator_alone`` on a patched copy), a 2.5 µs deck. The DAC and logic faults
+  of the converter now get four cores each.
+- The noise estimate's transient steps at most 0.25 ns. On sample 1 of the SNDR runs at each corner it
+  gave FIA gains within 0.2 % and noise within 0.05 % of the 0.1 ns run, in 60 % of the time.
+- ``make test`` no longer runs ``logic-test``, since signoff runs the same two testbenches as
+  ``logic_bench`` and ``logic_reset``.
+
 Model
 -----
 

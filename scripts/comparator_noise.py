@@ -267,8 +267,9 @@ def transient_deck(header, netlist, pairs, common_modes):
                   f"Cout_p_{tag} outp_{tag} 0 6f", f"Cout_n_{tag} outn_{tag} 0 6f"]
         saves += [f"v({node(net, tag)})" for net in ["inp", "outp", "done_n", *watched] if node(net, tag) != "0"]
     # Tighten the tolerances as the comparator rig does. With the defaults the latch resolved against a 10 mV
-    # FIA output at tt.
-    lines += [".options reltol=1e-5 vntol=1e-7 abstol=1e-13", ".save " + " ".join(dict.fromkeys(saves)), ".control", "set num_threads=1", "tran 0.02n 720n 0 0.1n",
+    # FIA output at tt. A 0.25 ns step limit gives the FIA gains of a 0.1 ns one within 0.2 % and the noise
+    # within 0.05 %, in 60 % of the time.
+    lines += [".options reltol=1e-5 vntol=1e-7 abstol=1e-13", ".save " + " ".join(dict.fromkeys(saves)), ".control", "set num_threads=1", "tran 0.02n 720n 0 0.25n",
               "let half = v(vdda)[0] / 2"]
     for cm in common_modes:
         tag = label(cm)

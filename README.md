@@ -89,8 +89,9 @@ make all
 make test
 ```
 
-`make test` runs the unit tests of the post scripts, the logic testbenches in Icarus, and `signoff run` on every
-configuration in `signoff/`. CI runs `bash .ci/run`, which checks the tools and calls `make test`.
+`make test` runs the unit tests of the post scripts and `signoff run` on every configuration in `signoff/`,
+whose `logic_bench` and `logic_reset` rows run the logic testbenches in Icarus, then writes the datasheet. CI
+runs `bash .ci/run`, which checks the tools and calls `make test`.
 
 | Target | What it does |
 |---|---|
