@@ -515,6 +515,11 @@ The fixes keep every figure within its bench's resolution:
 - ``make test`` no longer runs ``logic-test``, since signoff runs the same two testbenches as
   ``logic_bench`` and ``logic_reset``.
 
+A whole CI run of c8500b5 on a fresh clone then took 2158 s on the slower machine, where its ``signoff run
+signoff/amesar.toml`` took 2112 s (1780 s for the rows, 332 s for the two faults) against 2906 s before.
+Its figures equal those of the f3b773f run in the README. The two ss_cold samples that searched after low
+decisions as well took about 400 s each, the other offset runs 194 to 245 s.
+
 Model
 -----
 

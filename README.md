@@ -20,7 +20,7 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit f3b773f, which differs
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit c8500b5, which differs
 from this revision only in its documents, unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
@@ -166,15 +166,21 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone of commit f3b773f with an empty HOME, took 1427 s of wall
-time on 8 cores (7858 s user, 81 s system), against the 25-minute budget. Most of it is `signoff run
-signoff/amesar.toml`: 928 s for its rows and 447 s for its three planted faults. The longest decks are `adc_wake` at each corner (about 250 s of wall
-time each in that run). Run again alone in one ngspice thread from that run's folder, `adc_wake` at tt took
-241 s of CPU time (237.2 s user, 3.3 s system, beside `make mc` and `make corners`), under the 5 CPU-minute
-budget for a long deck. A second run, of commit 9ea5236, which changed only documents, took 1524 s (25:24), so
-the whole run sits at the 25-minute budget within its run-to-run spread. The rows with mismatch run 15 samples of `comparator_offset`, 136 to 155 s of wall time
-each with its 10 halvings, and five of `adc_transitions` at ss_cold, 119 to 132 s each. `make mc` (6 jobs) and `make
-corners` (2 jobs) run outside CI; side by side they took about 25 and 26 minutes.
+A whole CI run, `bash .ci/run` on a fresh clone of commit c8500b5 with an empty HOME, took 2158 s of wall
+time (14456 s user, 112 s system) on an 8-core machine whose cores are about 2.2 times slower than those of
+the machine that ran the earlier CI runs, so it says little of the 25-minute budget by itself. On the slower
+machine, `signoff run signoff/amesar.toml` took 2906 s at commit 81f1278 (2172 s for its rows, 733 s for
+its three planted faults) and 2112 s at c8500b5 (1780 s for its rows, 332 s for its two faults). The earlier
+machine ran the whole CI of f3b773f in 1427 s, 928 s of it in the rows and 447 s in the faults, and of
+9ea5236, which changed only documents, in 1524 s. The same ratios put a whole run of c8500b5 there at about
+1000 s, an estimate that no run on that machine has confirmed yet.
+
+The longest decks are `adc_wake` at each corner, 523 to 540 s of wall time each in the c8500b5 run and about
+250 s in the f3b773f run. Run again alone in one ngspice thread from the f3b773f run's folder, `adc_wake` at tt
+took 241 s of CPU time (237.2 s user, 3.3 s system), under the 5 CPU-minute budget for a long deck. The rows
+with mismatch run 15 samples of `comparator_offset` and five of `adc_transitions` at ss_cold. `make mc` (6
+jobs) and `make corners` (2 jobs) run outside CI; side by side on the earlier machine they took about 25 and
+26 minutes.
 
 The datasheet, `doc/datasheet.md`, and its plots were written by `scripts/datasheet.py` from that CI run's
 folder, with the datasheet template of this revision.

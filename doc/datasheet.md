@@ -9,7 +9,7 @@ comparator made of a dynamic floating inverter amplifier (FIA) driving a StrongA
 bias, so it draws only leakage between conversions and in power-down. It runs from 1.62 to 1.98 V and 0 to
 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
-Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-25 20:40 UTC, checked out at f3b773f, unless the text names another run. The source column
+Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 03:07 UTC, checked out at c8500b5, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
 an xschem schematic with estimated wire loads, "converter" is the whole converter on transistors (schematic
 sampler and DAC with the extracted comparator, and the SAR logic in Icarus through ngspice's d_cosim), and
@@ -200,8 +200,8 @@ bracket it.
 | tt | 0.3 V | 24.6 fC | 49 | 11.7 | 7.1 /V | 121 µV | 248 µV | 186 µV |
 | tt | 0.6 V | 26.6 fC | 53 | 12.3 | 6.9 /V | 117 µV | 242 µV | 182 µV |
 | tt | 0.9 V | 27.2 fC | 54 | 12.2 | 6.8 /V | 115 µV | 242 µV | 183 µV |
-| ss_cold | 0.3 V | 11.1 fC | 24 | 6.0 | 8.1 /V | 164 µV | 329 µV | 220 µV |
-| ss_cold | 0.6 V | 13.7 fC | 30 | 7.1 | 7.8 /V | 148 µV | 304 µV | 201 µV |
+| ss_cold | 0.3 V | 11.1 fC | 24 | 6.0 | 8.2 /V | 164 µV | 329 µV | 220 µV |
+| ss_cold | 0.6 V | 13.7 fC | 30 | 7.1 | 7.8 /V | 148 µV | 303 µV | 201 µV |
 | ss_cold | 0.9 V | 13.9 fC | 30 | 7.2 | 7.7 /V | 147 µV | 302 µV | 202 µV |
 | ff_hot | 0.3 V | 36.3 fC | 60 | 14.5 | 6.0 /V | 119 µV | 243 µV | 197 µV |
 | ff_hot | 0.6 V | 36.6 fC | 61 | 15.1 | 6.2 /V | 119 µV | 238 µV | 198 µV |
