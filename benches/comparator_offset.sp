@@ -52,7 +52,6 @@ setplot const
 let bracket = 20e-3
 let after_high = vector(3)
 let after_low = vector(3)
-let high_ends = vector(6)
 let lead_wrong = 0
 let unresolved = 0
 let low = -bracket * unitvec(3)

@@ -21,7 +21,8 @@ parks the capacitor arrays.
 ## Results
 
 Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit c8500b5, which differs
-from this revision only in its documents, unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+from this revision only in its documents and in an unused vector of the offset deck (the offset rows at tt
+gave the same figures without it), unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
