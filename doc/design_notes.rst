@@ -515,6 +515,10 @@ The fixes keep every figure within its bench's resolution:
 - ``make test`` no longer runs ``logic-test``, since signoff runs the same two testbenches as
   ``logic_bench`` and ``logic_reset``.
 
+Two cheaper solver settings were tried on the old offset deck at tt, nominal and five samples, and left
+out. A relative tolerance of 1e-4 ran 1.7 times faster but moved trip points by up to 0.12 mV and read a
+false hysteresis of 0.2 mV in sample 3. KLU gave the same trip points and saved only 5 % of the CPU time.
+
 A whole CI run of c8500b5 on a fresh clone then took 2158 s on the slower machine, where its ``signoff run
 signoff/amesar.toml`` took 2112 s (1780 s for the rows, 332 s for the two faults) against 2906 s before.
 Its figures equal those of the f3b773f run in the README. The two ss_cold samples that searched after low

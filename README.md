@@ -62,7 +62,13 @@ The DC line error at tt lies 0.08 LSB above the quantization floor of the eight 
 the bench as `floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. With 30
 mismatch samples at tt (`make mc`, `doc/mc.rst`), the comparator offset has a sigma of 1.9 LSB, its change over
 CM a mean of 0.57 mV with 3 of 30 samples above 1 mV (at most 1.6 mV), and the DC line error is at most
-0.49 LSB. At the skewed corners and the crossings of supply and temperature (`make corners`, `doc/corners.rst`)
+0.49 LSB. The five fixed samples of the offset and transition rows are a regression check, not a yield, and
+the larger populations miss both rows. Besides the 3 of 30 at tt above, the design review's run of 81f1278
+with 20 samples at ss_cold (`signoff sim signoff/amesar.toml comparator_offset adc_transitions --corner
+ss_cold --samples 20`) read an offset change over CM above 1 mV in 12 of the 20 (up to 3.30 mV), and a
+step of two codes across code 512 in 7 of the 20. At tt and ff_hot every one of 20 samples stepped by 1.
+The offset deck of this revision gives the trip points of 81f1278 within one 39 µV step, and
+`signoff/pending` lists the population under `offset-population`. At the skewed corners and the crossings of supply and temperature (`make corners`, `doc/corners.rst`)
 every converter row and every comparator row of decision time, FIA gain and sign holds. The comparator's
 junction and gate margins miss there as at the sign-off corners, down to −64 mV and −263 mV at fs, 0 C, 1.98 V,
 and the sampler's junction and gate margins miss at some of them. Rows that are not met or
