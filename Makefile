@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS)) build/netlist/comparator.spice
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout pex layout-png comp budget sensitivity adc transitions sampler model sndr datasheet corners mc unit signoff test clean
+.PHONY: all netlist layout pex layout-png comp budget sensitivity adc transitions sampler model sndr datasheet corners mc population unit signoff test clean
 
 all: netlist rtl layout build/model/tb_convert.vvp
 
@@ -101,6 +101,16 @@ mc: all
 	@mkdir -p build/signoff
 	$(MC_COMMAND) 2>&1 | tee build/signoff/mc.log || true
 	python3 scripts/sim_summary.py mc build/signoff/mc --command "$(MC_COMMAND)" --document doc/mc.rst
+
+# Run the offset and transition benches with 20 mismatch samples at ss_cold, tt and ff_hot, and add them to doc/mc.rst
+POPULATION_CORNERS := ss_cold,tt,ff_hot
+POPULATION_JOBS ?= 6
+POPULATION_COMMAND = signoff sim $(MAIN) comparator_offset adc_transitions --corner $(POPULATION_CORNERS) --samples 20 -j $(POPULATION_JOBS) --out build/signoff/population
+population: all
+	@mkdir -p build/signoff
+	$(POPULATION_COMMAND) 2>&1 | tee build/signoff/population.log || true
+	python3 scripts/sim_summary.py population build/signoff/population --command "$(POPULATION_COMMAND)" \
+		--corners $(POPULATION_CORNERS) --document doc/mc.rst
 
 # Run each block's shortest bench, the comparator's stress bench and the DC line at the skewed corners and the
 # crossings, into doc/corners.rst

@@ -12,18 +12,24 @@ vpd pd 0 0
 .control
 set num_threads=1
 save vddd valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
-echo "adc_transitions: search the codes 256, 512 and 768 down to two inputs 0.5 LSB apart"
+echo "adc_transitions: search the codes 256, 496, 512, 528 and 768 down to two inputs 0.5 LSB apart"
 
-* Transitions at tt from the DAC's weights and the top-plate load (gain error +1.6 %)
+* The major transitions, and the two beside 512 that the first step after the redundant one decides
+* at a CM of 0.319 V against 0.301 V for the last decision. Estimates at tt from the DAC's weights
+* and the top-plate load (gain error +1.6 %).
 let lsb = 2.4 / 1024
-let targets = vector(3)
+let targets = vector(5)
 let targets[0] = 256
-let targets[1] = 512
-let targets[2] = 768
-let nominal = vector(3)
+let targets[1] = 496
+let targets[2] = 512
+let targets[3] = 528
+let targets[4] = 768
+let nominal = vector(5)
 let nominal[0] = -0.5905
-let nominal[1] = 0
-let nominal[2] = 0.5905
+let nominal[1] = -0.03691
+let nominal[2] = 0
+let nominal[3] = 0.03691
+let nominal[4] = 0.5905
 
 * Search limits
 let window = 2 * lsb
@@ -32,10 +38,10 @@ let per_target = 12
 
 * Run to cycle 1 of the first conversion. Each input is set in cycle 1 and its code is read in
 * cycle 1 of the next conversion, so every conversion takes one 10 us stop. The transient is left
-* paused after the last conversion, and its 400 us end covers twelve conversions of each target.
+* paused after the last conversion, and its 650 us end covers twelve conversions of each target.
 let stop_at = 2.5u
 stop when time > 2.5u
-tran 1n 400u 0 2n
+tran 1n 650u 0 2n
 let half = v(vddd)[0] / 2
 
 * Start each target moved by the offset found at the one before
@@ -44,7 +50,7 @@ let conversions = 0
 let target_index = 0
 let tries = 0
 let phase = 0
-while target_index lt 3
+while target_index lt 5
   let target = targets[$&target_index]
 
   * Pick the input: the estimate of the transition, the middle of the window, or an edge not yet converted

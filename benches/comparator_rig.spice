@@ -21,8 +21,8 @@ Rclk clk_src clk 50
 * Samplers with the DAC arrays as top-plate loads, every bottom plate at vref
 xsample_p inp top_p sample vdda 0 sampler
 xsample_n inn top_n sample vdda 0 sampler
-xdac_p top_p 0 0 0 0 0 0 0 0 0 vref 0 dac
-xdac_n top_n 0 0 0 0 0 0 0 0 0 vref 0 dac
+xdac_p top_p 0 0 0 0 0 0 0 0 0 0 vref 0 dac
+xdac_n top_n 0 0 0 0 0 0 0 0 0 0 vref 0 dac
 cw_top_p top_p 0 50f
 cw_top_n top_n 0 50f
 

@@ -5,7 +5,7 @@ Sampler tracking resistance, hold step and hold droop
 Vpin pin_src 0 {pin}
 Rpin pin_src in 1k
 xsampler in top sample vdda 0 sampler
-xdac top switch switch switch switch switch switch switch switch switch vref 0 dac
+xdac top switch switch switch switch switch switch switch switch switch switch vref 0 dac
 Rref vrefsrc vref 100
 Cwire top 0 50f
 .ends
@@ -83,8 +83,8 @@ foreach hold xhold_0p3 xhold_1p5 xswitched_1p5
 end
 save $stress_nodes
 
-echo "sampler: transient, open at 4.2 us, hold to 10.5 us"
-tran 2n 10.6u 0 5n
+echo "sampler: transient, open at 4.2 us, hold to 11.1 us"
+tran 2n 11.2u 0 5n
 
 * Write the listed nodes into the run folder
 echo "sampler: node voltages of the extreme pins into stress.txt"
@@ -141,30 +141,33 @@ let hold_gain_error_pct = line_slope * 100
 let hold_inl_lsb = vecmax(abs(line_residual)) / 2.344e-3
 print hold_gain_error_pct hold_inl_lsb
 
-echo "sampler: droop over 6 us with the top plate at the pin"
+* The converter holds for 10.5 clocks of 625 ns, 6.5625 us, from the opening to the last decision
+echo "sampler: droop over the 6.56 us hold with the top plate at the pin"
 meas tran start_1p45 find v(top_1p45) at=4.3u
-meas tran end_1p45 find v(top_1p45) at=10.3u
+meas tran end_1p45 find v(top_1p45) at=10.8625u
 meas tran start_1p5 find v(top_1p5) at=4.3u
-meas tran end_1p5 find v(top_1p5) at=10.3u
+meas tran end_1p5 find v(top_1p5) at=10.8625u
 let droop_static_1p45_mv = abs(end_1p45 - start_1p45) * 1000
 let droop_static_1p5_mv = abs(end_1p5 - start_1p5) * 1000
 print droop_static_1p45_mv droop_static_1p5_mv
 
-echo "sampler: droop over 6 us with every bit switched"
+echo "sampler: droop over the 6.56 us hold with every bit switched"
 meas tran start_sw_1p45 find v(top_sw_1p45) at=4.5u
-meas tran end_sw_1p45 find v(top_sw_1p45) at=10.5u
+meas tran end_sw_1p45 find v(top_sw_1p45) at=11.0625u
 meas tran start_sw_1p5 find v(top_sw_1p5) at=4.5u
-meas tran end_sw_1p5 find v(top_sw_1p5) at=10.5u
+meas tran end_sw_1p5 find v(top_sw_1p5) at=11.0625u
 let droop_switched_1p45_mv = abs(end_sw_1p45 - start_sw_1p45) * 1000
 let droop_switched_1p5_mv = abs(end_sw_1p5 - start_sw_1p5) * 1000
 let top_switched_1p5_v = start_sw_1p5
 print droop_switched_1p45_mv droop_switched_1p5_mv top_switched_1p5_v
 
-* Judge the hold with the top plate left at the pin for 6 us, the stricter case. The switched
-* hold above is what a full-scale conversion sees, and is printed beside it.
-echo "sampler: droop with the top plate at the pin"
-let droop_1p45_mv = droop_static_1p45_mv
-let droop_1p5_mv = droop_static_1p5_mv
+* Judge the larger of the two holds. With the top plate at the pin the PMOS of the switch sees the
+* least gate drive; with every bit switched, as in a conversion of a pin near VDDA, the top plate sits
+* near 0.3 V with the pin at 1.5 V, so the open switch sees 1.2 V across it and leaks more at the
+* fast hot corner (0.38 mV against 0.001 mV over 6 us at ff, 85 C, 1.62 V).
+echo "sampler: droop, the larger of the static and the switched hold"
+let droop_1p45_mv = max(droop_static_1p45_mv, droop_switched_1p45_mv)
+let droop_1p5_mv = max(droop_static_1p5_mv, droop_switched_1p5_mv)
 print droop_1p45_mv droop_1p5_mv
 .endc
 

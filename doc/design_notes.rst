@@ -270,7 +270,31 @@ Offset change over CM, by device
    the lower gain, and the root sum of squares fell only from 2.40 to 2.00 and 1.89 mV. The switches stay
    at 1/0.15. The latch-clock redesign then met the row, with the share pulse ended by a full-swing gate
    from the delay line's tap and share capacitors that start the outputs higher (see Offset change over
-   CM with mismatch). The sensitivity bench has not been run on the redesigned comparator.
+   CM with mismatch).
+
+   On the redesigned comparator at ss_cold (``signoff sim signoff/analysis/comparator.toml
+   comparator_sensitivity --corner ss_cold``, extracted, 69 devices) the root sum of squares is 1.54 mV
+   against 2.40 mV before. The output-side share switch still leads, but it is now half of what it was, and
+   the capacitor-side switches, whose gate is now the full-swing share_gate, have moved up. Every device not
+   listed stays below 0.01 mV.
+
+   ==============  ==========================================  ========  ======  ======================  =================
+   Devices         Part                                        W/L (µm)  σ (mV)  S at ss_cold            Change at ss_cold
+   ==============  ==========================================  ========  ======  ======================  =================
+   MSP1, MSN1      FIA share switch on the output (clkd)       1/0.15    14.1    0.072 / 0.051 / 0.019   0.75 mV
+   MPP, MPN        FIA input pair, PMOS                        3/0.5     4.8     0.483 / 0.419 / 0.386   0.46 mV
+   MNP, MNN        FIA input pair, NMOS                        3.5/0.5   4.1     0.511 / 0.578 / 0.612   0.42 mV
+   MSP2, MSN2      FIA share switch on the capacitor           1/0.15    14.1    0.065 / 0.059 / 0.037   0.40 mV
+                   (share_gate)
+   M1, M2 (latch)  StrongARM input pair                        2/0.15    10.0    0.163 / 0.138 / 0.136   0.27 mV
+   M3, M4 (latch)  StrongARM cross-coupled NMOS                1/0.15    20.4    0.022 / 0.017 / 0.015   0.16 mV
+   All 69 devices  root sum of squares                                                                   1.54 mV
+   ==============  ==========================================  ========  ======  ======================  =================
+
+   A root sum of squares of 1.54 mV is the sigma of the change over mismatch, so about half of all draws
+   change by more than 1 mV at ss_cold, and a change under 0.5 mV at 3σ would need every term ten times
+   smaller. That is why the converter takes a redundant decision instead (see Major transitions over the
+   mismatch population).
 
 Energy by part
    Before the energy redesign, the ``comparator_budget`` bench split the energy per decision at tt into the
@@ -429,6 +453,47 @@ Reset missed by the co-simulation
    d_cosim starts every Verilog input at 0 without an event, so a reset held low from t = 0 acted only at
    the first clock edge. The benches start rst_n high and pull it low at 10 ns.
 
+Major transitions over the mismatch population
+   The binary search made its first decision at CM 0.9 V and its last near 0.3 V, so any change of the
+   comparator's offset over CM moved the MSB transition against its neighbours. The offset and transition
+   rows passed on their five samples, but the population run of the binary design (the command of ``make
+   population`` on a clone of eabfce2, 20 samples at each of ss_cold, tt and ff_hot, extracted) read at
+   ss_cold an offset change above 1 mV in 12 of 20 samples (up to 3.32 mV) and a step of two codes across
+   code 512 in 7 of them (samples 7, 8, 9, 11, 13, 15 and 16, with changes of 1.33 to 3.32 mV). Every
+   sample at tt and ff_hot changed by at most 1 mV (0.996 mV in sample 16 at tt) and stepped by 1 across
+   codes 256, 512 and 768. The sensitivity table above puts the sigma of the change at 1.54 mV at ss_cold,
+   spread over the share switches, both halves of the FIA pair and the latch pair, so no single device
+   repair brings it under the 0.17 mV a sigma that 0.5 mV at 3σ asks.
+
+   The MSB now gives up 8 of its 256 units to a second 8-unit step after the 16-unit one, so the weights
+   are 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 units with the dummy, 512 a side, and the LSB is unchanged.
+   The search makes eleven decisions in cycles 4 to 14 and tracks in cycles 0 to 3 (2.5 µs, against a
+   sampler time constant near 6 ns). Every step up to the first 8-unit one leaves 8 units (18.75 mV at the
+   input, 16 units after the MSB) of later steps beyond what a binary search needs, so a decision made
+   while the CM is still high may err by that much. The decisions that set the code transitions are then
+   the last five, made between CM 0.319 and 0.301 V, over which the offset moves by a few microvolts.
+   ``python3 scripts/redundancy.py`` checks this on ideal weights: an offset on any one of the first six
+   decisions moves no code width until it reaches 20 mV (40 mV for the MSB), while 1 mV on the step after
+   the redundant one moves the transitions at multiples of 16 codes (496, 512 and 528 among them) against
+   the last decisions. ``adc_transitions`` therefore searches codes 496 and 528 beside 256, 512 and 768.
+
+   ``make population`` on the redundant design (``doc/mc.rst``) reads a step of 1 across all five codes in
+   every one of the 20 samples at ss_cold, tt and ff_hot, with no code reversal, although the offset change
+   over CM still exceeds 1 mV in 5 of 20 samples at ss_cold (up to 5.04 mV in sample 10), 2 at tt and 1 at
+   ff_hot. The first run of the target failed every ``comparator_offset`` sample, because the comparator
+   benches' rig still gave the DAC nine control pins, so the offset bench was run again alone with the same
+   samples into a folder of its own and its results copied into the population folder before the summary
+   (both commands are in ``doc/mc.rst``). The extra driver pair of each array also changed the mismatch that
+   a seed draws for the comparator behind it, so the five fixed samples of ``comparator_offset_change`` are
+   new draws, and sample 4 misses the row at tt (1.17 mV) and ss_cold (1.33 mV). The row stays pending with
+   the population's figures.
+
+   The change costs one comparator decision more, a hold of 10.5 clocks instead of 9.5 and one more
+   control line a side. At tt the converter's power rose from 1.45 to 1.56 µW and the DC line and wake
+   rows read the same 0.49 LSB (``signoff sim signoff/amesar.toml adc_dc adc_wake --corner tt``). The
+   sampler's droop over the longer hold is 0.42 mV at ff, 85 C, 1.62 V, on the switched hold that the
+   bench now judges, against 1.17 mV.
+
 Layout
 ------
 
@@ -457,6 +522,12 @@ Bench and script faults
   delay of 0. The decks use ``gt`` and 1 ps.
 - Icarus returned 5 for ``$countones`` of an all-zero expression in the logic testbench. The testbench
   counts bits with a function of its own.
+- With ten control bits a side, the reset testbench's outputs reached 33 bits, and Icarus reported
+  ``$isunknown`` of their concatenation as unknown although every bit was 0 or 1, so all four reset tests
+  failed. The testbench tests each output on its own.
+- The flow's Yosys stopped with a syntax error at the first ``+`` of a function's ``return`` statement that
+  summed the switched units, which Icarus had compiled. The logic sums them in a continuous assignment
+  instead.
 - ``adc_dc``, ``adc_wake``, ``adc_pd`` and ``comp`` lacked ``set num_threads=1``, so ngspice ran them on
   several threads. Timed six decks at a time, ``adc_wake`` at ss_cold used 623 s of CPU in 345 s of wall
   time. They now run on one thread; alone, ``adc_wake`` at ss_cold takes 278 s of CPU and ``adc_dc`` 130 s.
@@ -523,6 +594,15 @@ A whole CI run of c8500b5 on a fresh clone then took 2158 s on the slower machin
 signoff/amesar.toml`` took 2112 s (1780 s for the rows, 332 s for the two faults) against 2906 s before.
 Its figures equal those of the f3b773f run in the README. The two ss_cold samples that searched after low
 decisions as well took about 400 s each, the other offset runs 194 to 245 s.
+
+The CI run of eabfce2 on the landing machine failed after 2234 s with SIGNOFF FAIL for
+``signoff/amesar.toml`` on its rows. The part of its output on record does not name the failing row, and a
+``signoff run signoff/amesar.toml`` of the same commit in a clone on this machine met every row but the
+four pending ones, in 949 s for the rows. Here ``adc_wake`` took 265 to 269 s a corner with eight runs side
+by side, and on the machine of c8500b5's run it took about 530 s, against the 10 minutes that the
+configuration then gave ``adc_dc``, ``adc_wake``, ``adc_transitions`` and ``sndr`` (15 for
+``model_agreement``). A time-out there is the likely cause, not a confirmed one. These benches now run under
+signoff's own limit of 30 minutes, which only a hung run reaches.
 
 Model
 -----

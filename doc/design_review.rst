@@ -295,8 +295,9 @@ moved below CM 0.3 V, and a second set of DC inputs with five mismatch samples.
    * - R20
      - The droop row judges the hold with no voltage across the switch.
      - erodes margin
-     - Not built yet.
-     - Pending as ``review-droop``.
+     - The sampler bench judges the larger of the hold at the pin and the switched hold, over the
+       converter's 6.56 µs hold (P3).
+     - ``sampler_droop`` at ff, 85 C, 1.62 V.
    * - R21
      - MAP and MAN had their source on vref and their n-well on vdda, so a reference rising first forward
        biased the well (1.17 V, 295 µA on the schematic).
@@ -328,3 +329,88 @@ moved below CM 0.3 V, and a second set of DC inputs with five mismatch samples.
      - The offset change of R23, repaired at every corner. Every step across codes 256, 512 and 768 is 1
        in the five samples at tt and at ss_cold.
      - ``adc_transitions`` (``major_transitions_mismatch``), five mismatch samples at tt and ss_cold.
+
+Review of the redesigned comparator
+-----------------------------------
+
+The comparator with its latch clock timed from a poly resistor was read with its benches and run again
+outside CI: a fresh clone's CI run, the stress bench's node voltages case by case, the extracted clock-net
+capacitances, and ``comparator_offset`` with ``adc_transitions`` at 20 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - clkd runs beside fia_clkb, its own inverter's input (7.4 fF of its 18.5 fF of wire), and dips to
+       −0.24 V at every evaluation at ss_cold, so the gate margin misses inside the specification's own
+       input range too.
+     - erodes margin
+     - Not built yet.
+     - Pending as ``review-clock-lanes``.
+   * - R26
+     - The drawing triples the energy per decision (993 fJ extracted against 358 fJ on the schematic),
+       mostly in clock lanes some 60 µm long.
+     - erodes margin
+     - Not built yet.
+     - Pending as ``comparator-energy``.
+   * - R27
+     - The offset and transition rows passed on their five fixed samples only. With 20 samples at ss_cold
+       the offset change over CM reached 3.30 mV, and 7 of 20 samples stepped two codes across code 512.
+     - blocks DC linearity with mismatch
+     - A redundant decision (P2), so that the decisions which set a code transition are all made within
+       20 mV of the final CM. ``make population`` records both rows over 20 samples at ss_cold, tt and
+       ff_hot, and the offset sensitivity of each device at ss_cold is in the design notes.
+     - ``make population`` (``doc/mc.rst``), ``major_transitions_mismatch`` over codes 256, 496, 512, 528
+       and 768, ``make sensitivity``.
+
+Review of the plan for the major transitions and the floorplan
+--------------------------------------------------------------
+
+The plan's paragraphs on a redundant decision and on the comparator's floorplan were worked through the
+conversion sequence, the DAC weights, the 12-bit mode and the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A 12-bit mode without the redundant step turns a 3.3 mV offset change into a 5.6 LSB step at its MSB
+       transition.
+     - blocks the 12-bit rows
+     - Not built yet.
+     - Pending as ``review-12-bit-redundancy``.
+   * - P2
+     - Eight units added to each side would shrink the LSB and leave code 1023 at 1.150 V, 17 mV above the
+       −0.5 dBFS peak.
+     - erodes margin
+     - The MSB gives its 8 units to the redundant step: weights 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 and
+       the dummy, 512 units a side. The code is twice the units switched on the P side plus the last
+       decision, 0 to 1023.
+     - ``adc_dc`` line and gain error rows, the logic testbench's code checks against its own search with
+       every weight, and the planted fault ``logic_redundant_sum`` (the redundant step left out of the code).
+   * - P3
+     - The hold grows from 9.5 to 10.5 clocks (6.56 µs) against a droop row stated over 6 µs.
+     - erodes margin
+     - ``sampler_droop`` is judged over 6.56 µs, on the larger of the hold at the pin and the switched hold.
+     - ``sampler`` bench, ``sampler_droop`` at ff, 85 C, 1.62 V.
+   * - P4
+     - At 5 fF a clock net the clock wiring alone nearly fills the clock budget of 60 fJ.
+     - erodes margin
+     - Not built yet.
+     - Pending as ``comparator-energy``.
+   * - P5
+     - Ten switched weights a side need ten control bits, while the plan listed nine.
+     - cosmetic
+     - ``dac_p[9:0]`` and ``dac_n[9:0]`` through the logic, the model, the converter netlist and the rig.
+     - The logic testbench around the model, the reset testbench and every converter bench.

@@ -14,15 +14,15 @@ module amesar_model #(
     input  real        vss,
     input  logic       sample,
     input  logic       comp_clk,
-    input  logic [8:0] dac_p,
-    input  logic [8:0] dac_n,
+    input  logic [9:0] dac_p,
+    input  logic [9:0] dac_n,
     output logic       comp_p,
     output logic       comp_n
 );
 
     localparam int PINS = 5;
     localparam int COMMON_MODES = 3;
-    localparam int BITS = 9;
+    localparam int BITS = 10;
     localparam int MAX_NAMES = 128;
 
     // Parameter file
@@ -170,7 +170,7 @@ module amesar_model #(
 
     // Move a top plate down by the share of each switched bottom plate in the whole plate's capacitance
     function automatic real top_plate(input int side);
-        logic [8:0] switched;
+        logic [9:0] switched;
         real volts;
 
         if (sample)

@@ -17,8 +17,8 @@ module tb_convert;
     logic       comp_clk;
     logic       comp_p;
     logic       comp_n;
-    logic [8:0] dac_p;
-    logic [8:0] dac_n;
+    logic [9:0] dac_p;
+    logic [9:0] dac_n;
     logic [9:0] data;
     logic       valid;
 

@@ -15,8 +15,9 @@ import supply  # noqa: E402
 LINE = re.compile(r"^\s*([a-z_]+)_(\d+)\s*=\s*(\S+)\s*$", re.I)
 SCALAR = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)(?:\s+(?:from|to|at)=\s*\S+)*\s*$", re.I)
 
-# Codes at the major transitions, which the first two comparisons decide
-MAJOR_TRANSITIONS = (256, 512, 768)
+# Codes at the major transitions, and at the two beside 512 that the first step after the redundant
+# one decides
+TRANSITIONS = (256, 496, 512, 528, 768)
 PAIR_LSB = 0.5
 # Inputs are printed to six digits, so allow 0.01 LSB over the pair's spacing
 PAIR_V = (PAIR_LSB + 0.01) * linearity.LSB_V
@@ -115,7 +116,7 @@ def wake_figures(text):
 
 
 def transition_figures(text):
-    """Code step across each major transition, from the neighbouring inputs at most half an LSB apart.
+    """Code step across each searched transition, from the neighbouring inputs at most half an LSB apart.
 
     Inputs are taken in order of voltage, so a pair that the search converted far apart in time still
     counts. A target without such a pair around it means the search lost the transition.
@@ -124,10 +125,10 @@ def transition_figures(text):
     if not len(targets) == len(inputs) == len(found):
         raise LogError(f"{len(targets)} targets, {len(inputs)} inputs and {len(found)} codes")
     check_pulses(text, len(inputs))
-    if sorted(set(targets)) != list(MAJOR_TRANSITIONS):
-        raise LogError(f"the targets are {sorted(set(targets))}, not {list(MAJOR_TRANSITIONS)}")
+    if sorted(set(targets)) != list(TRANSITIONS):
+        raise LogError(f"the targets are {sorted(set(targets))}, not {list(TRANSITIONS)}")
     figures, steps, reversals = {}, [], 0
-    for target in MAJOR_TRANSITIONS:
+    for target in TRANSITIONS:
         points = sorted((volts, code) for goal, volts, code in zip(targets, inputs, found) if goal == target)
         pairs = [(low, high) for low, high in zip(points, points[1:])
                  if low[1] < target <= high[1] and high[0] - low[0] <= PAIR_V]

@@ -15,12 +15,12 @@ import ngspice_batch  # noqa: E402
 
 PINS = (0.3, 0.6, 0.9, 1.2, 1.5)
 COMMON_MODES = (0.3, 0.6, 0.9)
-BITS = 9
+BITS = 10
 CELLS = ("sampler", "dac", "comparator")
 
-# Sampler timing, a boost charge before each track of five clocks
+# Sampler timing, a boost charge before each track of four clocks
 HOLD = 1.0e-6
-TRACK = 3.1e-6
+TRACK = 2.5e-6
 SETTLE = 250e-9
 STEP = -10e-3
 STEP_AT = 1.5e-6
@@ -143,14 +143,14 @@ def sampler_deck(header, netlist):
     pin_n = [(time, value if isinstance(value, str) else 1.8 - value) for time, value in pin]
     stop = opened[-1] + SETTLE + 10e-9
     lines = prelude("Model parameters, sampler hold step and tracking time constant", header, netlist)
-    lines += ["", "* Sample clock: hold to charge the boost, then track for five clocks, five times",
+    lines += ["", "* Sample clock: hold to charge the boost, then track for four clocks, five times",
               "Vsample sample_src 0 " + "\n".join(pwl(sample)), "Rsample sample_src sample 50",
               "", "* Pins through 1 kOhm, the n side mirrored about 0.9 V",
               "Vpin_p pin_p 0 " + "\n".join(pwl(pin)), "Rpin_p pin_p in_p 1k",
               "Vpin_n pin_n 0 " + "\n".join(pwl(pin_n)), "Rpin_n pin_n in_n 1k",
               "", "* Both sides as in the converter, every bottom plate at vref and the comparator in reset",
               "xsample_p in_p top_p sample vdda 0 sampler", "xsample_n in_n top_n sample vdda 0 sampler",
-              "xdac_p top_p 0 0 0 0 0 0 0 0 0 vref 0 dac", "xdac_n top_n 0 0 0 0 0 0 0 0 0 vref 0 dac",
+              f"xdac_p top_p {' 0' * BITS} vref 0 dac", f"xdac_n top_n {' 0' * BITS} vref 0 dac",
               "cw_top_p top_p 0 50f", "cw_top_n top_n 0 50f",
               "xcomparator top_p top_n 0 vref comp_p comp_n vdda 0 comparator",
               "cw_comp_p comp_p 0 6f", "cw_comp_n comp_n 0 6f",

@@ -72,16 +72,16 @@ class Dac(unittest.TestCase):
     def test_run_log_known_answers(self):
         parameters = model_params.dac_parameters(figures(case("dac.log"), model_params.dac_names()))
         print("dac:", {name: f"{value:.5g}" for name, value in parameters.items()})
-        # The MSB stepped 0.600002 V alone and 0.590817 V with the network
-        self.assertAlmostEqual(parameters["top_load_ratio_p"], 0.600002 / 0.590817 - 1, places=7)
-        self.assertAlmostEqual(parameters["top_load_ratio_n"], 0.600001 / 0.590734 - 1, places=7)
-        # Steps of 0.590817 V and 0.0023068 V on a 1.2 V reference, as shares of the array alone
-        self.assertAlmostEqual(parameters["dac_fraction_p_8"], 0.600002 / 1.2, places=7)
-        self.assertAlmostEqual(parameters["dac_fraction_p_0"], 0.0023068 / 1.2 * 0.600002 / 0.590817, places=9)
-        self.assertAlmostEqual(parameters["dac_fraction_n_8"], 0.600001 / 1.2, places=7)
-        # The model's step with the load gives back the measured step
+        # The 248-unit MSB stepped 0.58125 V alone and 0.572341 V with the network
+        self.assertAlmostEqual(parameters["top_load_ratio_p"], 0.58125 / 0.572341 - 1, places=7)
+        self.assertAlmostEqual(parameters["top_load_ratio_n"], 0.581249 / 0.57226 - 1, places=7)
+        # Steps of 0.572341 V and 0.0023068 V on a 1.2 V reference, as shares of the array alone
+        self.assertAlmostEqual(parameters["dac_fraction_p_9"], 0.58125 / 1.2, places=7)
+        self.assertAlmostEqual(parameters["dac_fraction_p_0"], 0.0023068 / 1.2 * 0.58125 / 0.572341, places=9)
+        self.assertAlmostEqual(parameters["dac_fraction_n_9"], 0.581249 / 1.2, places=7)
+        # The model's step with the load gives back the measured step of the 32-unit bit
         ratio = parameters["top_load_ratio_p"]
-        self.assertAlmostEqual(1.2 * parameters["dac_fraction_p_5"] / (1 + ratio), 0.0738196, places=7)
+        self.assertAlmostEqual(1.2 * parameters["dac_fraction_p_6"] / (1 + ratio), 0.0738196, places=7)
 
     def test_missing_figure_fails(self):
         log = "\n".join(line for line in case("dac.log").splitlines() if not line.startswith("dac_step_n_3 "))
@@ -89,13 +89,13 @@ class Dac(unittest.TestCase):
             figures(log, model_params.dac_names())
 
     def test_nan_fails(self):
-        log = case("dac.log").replace("dac_step_p_5 = 0.0738196", "dac_step_p_5 = nan")
-        with self.assertRaisesRegex(model_params.ParameterError, "dac_step_p_5 is nan"):
+        log = case("dac.log").replace("dac_step_p_6 = 0.0738196", "dac_step_p_6 = nan")
+        with self.assertRaisesRegex(model_params.ParameterError, "dac_step_p_6 is nan"):
             figures(log, model_params.dac_names())
 
     def test_load_that_shrinks_the_step_fails(self):
         values = figures(case("dac.log"), model_params.dac_names())
-        values["dac_alone_step_n_8"] = values["dac_step_n_8"] * 0.99
+        values["dac_alone_step_n_9"] = values["dac_step_n_9"] * 0.99
         with self.assertRaisesRegex(model_params.ParameterError, "ratio"):
             model_params.dac_parameters(values)
 

@@ -200,7 +200,7 @@ class TransitionLogs(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertEqual(figures["code_step"], 1)
         self.assertEqual(figures["code_reversals"], 0)
-        for target in (256, 512, 768):
+        for target in (256, 496, 512, 528, 768):
             self.assertEqual(figures[f"step_{target}"], 1)
             self.assertEqual(figures[f"code_below_{target}"], target - 1)
             self.assertEqual(figures[f"code_above_{target}"], target)
@@ -218,7 +218,7 @@ class TransitionLogs(unittest.TestCase):
         self.assertEqual(figures["step_256"], 1)
 
     def test_worst_step_in_both_orders(self):
-        middle = clean_search(512, 0.0)
+        middle = clean_search(496, -0.03691) + clean_search(512, 0.0) + clean_search(528, 0.03691)
         for low_codes, high_codes, steps in (([254, 256, 256], [765, 768, 768], (2, 3)),
                                              ([253, 256, 256], [766, 768, 768], (3, 2))):
             text = transition_log(clean_search(256, -0.5905, codes=low_codes) + middle
@@ -230,7 +230,8 @@ class TransitionLogs(unittest.TestCase):
     def test_pair_spacing(self):
         # Half an LSB passes as printed to six digits, six tenths does not
         for spacing, passes in ((0.5, True), (0.6, False), (1.0, False)):
-            middle = clean_search(512, 0.0, lsb_steps=(0, 2 * spacing, spacing), codes=[511, 512, 512])
+            middle = (clean_search(496, -0.03691) + clean_search(512, 0.0, lsb_steps=(0, 2 * spacing, spacing), codes=[511, 512, 512])
+                      + clean_search(528, 0.03691))
             text = transition_log(clean_search(256, -0.5905) + middle + clean_search(768, 0.5905))
             if passes:
                 self.assertEqual(adc_post.transition_figures(text)["code_step"], 1)
@@ -239,20 +240,21 @@ class TransitionLogs(unittest.TestCase):
                     adc_post.transition_figures(text)
 
     def test_reversal_counted(self):
-        middle = clean_search(512, 0.0) + [(512, 0.003, 511)]
+        middle = clean_search(496, -0.03691) + clean_search(512, 0.0) + [(512, 0.003, 511)] + clean_search(528, 0.03691)
         text = transition_log(clean_search(256, -0.5905) + middle + clean_search(768, 0.5905))
         figures = adc_post.transition_figures(text)
         self.assertEqual(figures["code_reversals"], 1)
         self.assertEqual(figures["code_step"], 1)
 
     def test_missing_target_fails(self):
-        text = transition_log(clean_search(256, -0.5905) + clean_search(512, 0.0))
+        text = transition_log(clean_search(256, -0.5905) + clean_search(496, -0.03691) + clean_search(512, 0.0)
+                              + clean_search(768, 0.5905))
         with self.assertRaisesRegex(adc_post.LogError, "targets"):
             adc_post.transition_figures(text)
 
     def test_bad_logs_fail(self):
         for case, words in (("adc_transitions_no_pair.log", "either side of 512"),
-                            ("adc_transitions_eight_valid.log", "8 valid pulses for 9 conversions"),
+                            ("adc_transitions_valid_short.log", "14 valid pulses for 15 conversions"),
                             ("adc_transitions_garbled.log", "not a number"),
                             ("no_such_file.log", "No such file")):
             status, figures, message = self.run_post(case)

@@ -27,8 +27,8 @@ module tb_sar_logic;
     logic       comp_n;
     logic       sample;
     logic       comp_clk;
-    logic [8:0] dac_p;
-    logic [8:0] dac_n;
+    logic [9:0] dac_p;
+    logic [9:0] dac_n;
     logic [9:0] data;
     logic       valid;
 
@@ -83,8 +83,14 @@ module tb_sar_logic;
     int  codes_checked = 0;
     int  codes_off_by_one = 0;
 
+    // Units that each control bit switches, bits 9 to 0, written out here apart from the logic:
+    // 248, 128, 64, 32, 16, then the redundant 8, then 8, 4, 2 and 1
+    int weight[10] = '{1, 2, 4, 8, 8, 16, 32, 64, 128, 248};
+
     // Search the model's held top plates with its own DAC, load and trip point, but no noise.
-    // Start from the model's last decision, which sets the sign of its hysteresis.
+    // Start from the model's last decision, which sets the sign of its hysteresis. Eleven decisions:
+    // each of the first ten switches the higher side by its weight, and the code is twice the units
+    // switched on the P side plus the last decision.
     function automatic int reference_code();
         real  top[2];
         real  common;
@@ -98,19 +104,21 @@ module tb_sar_logic;
         decision = analog.last_decision;
         code = 0;
         reference_margin = FULL_SCALE;
-        for (int position = 9; position >= 0; position--) begin
+        for (int bit_index = 9; bit_index >= -1; bit_index--) begin
             common = (top[0] + top[1]) / 2.0;
             overdrive = top[0] - top[1] - analog.at_cm(common, analog.OFFSET)
                         - (decision ? 0.5 : -0.5) * analog.at_cm(common, analog.HYSTERESIS);
             decision = overdrive > 0.0;
-            if (decision)
-                code += 1 << position;
             if ((overdrive < 0.0 ? -overdrive : overdrive) < reference_margin)
                 reference_margin = overdrive < 0.0 ? -overdrive : overdrive;
-            if (position > 0) begin
+            if (bit_index >= 0) begin
                 side = decision ? analog.P : analog.N;
-                top[side] -= (vref - vss) * analog.dac_fraction[side][position - 1]
+                top[side] -= (vref - vss) * analog.dac_fraction[side][bit_index]
                              / (1.0 + analog.top_load_ratio[side]);
+                if (decision)
+                    code += 2 * weight[bit_index];
+            end else if (decision) begin
+                code += 1;
             end
         end
         return code;
@@ -140,7 +148,7 @@ module tb_sar_logic;
 
     // Check monotonic switching on every edge
     always @(posedge clk) begin
-        logic [8:0] old_p, old_n;
+        logic [9:0] old_p, old_n;
         old_p = dac_p;
         old_n = dac_n;
         #1.0;
@@ -161,9 +169,9 @@ module tb_sar_logic;
     end
 
     // Count switched bits without $countones, which Icarus gets wrong on an expression
-    function automatic int ones(input logic [8:0] bits);
+    function automatic int ones(input logic [9:0] bits);
         int count = 0;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 10; i++)
             count += bits[i] === 1'b1;
         return count;
     endfunction
@@ -214,19 +222,19 @@ module tb_sar_logic;
     // Check conversion cycle c from the middle of its high half to the middle of its low half
     task automatic check_cycle(input int c, input bit check_valid);
         int switched;
-        switched = c <= 5 ? 0 : (c - 5 > 9 ? 9 : c - 5);
-        expect_true(sample === (c <= 4), $sformatf("sample wrong in cycle %0d", c));
+        switched = c <= 4 ? 0 : (c - 4 > 10 ? 10 : c - 4);
+        expect_true(sample === (c <= 3), $sformatf("sample wrong in cycle %0d", c));
         expect_true(ones(dac_p | dac_n) == switched, $sformatf("DAC count wrong in cycle %0d", c));
         if (check_valid)
             expect_true(valid === 1'b0, $sformatf("valid high in cycle %0d", c));
         expect_true(comp_clk === 1'b0, $sformatf("comp_clk high with clk high in cycle %0d", c));
         #(PERIOD / 2.0);
-        expect_true(comp_clk === (c >= 5 && c <= 14), $sformatf("comp_clk wrong in cycle %0d", c));
+        expect_true(comp_clk === (c >= 4 && c <= 14), $sformatf("comp_clk wrong in cycle %0d", c));
     endtask
 
     // Check one parked cycle the same way
     task automatic check_parked(input string where, input bit tracking = 1'b1);
-        expect_true(sample === tracking && dac_p === 9'd0 && dac_n === 9'd0 && valid === 1'b0,
+        expect_true(sample === tracking && dac_p === 10'd0 && dac_n === 10'd0 && valid === 1'b0,
                     $sformatf("not parked %s", where));
         #(PERIOD / 2.0);
         expect_true(comp_clk === 1'b0, $sformatf("comp_clk high %s", where));
@@ -235,7 +243,7 @@ module tb_sar_logic;
     // Check the outputs that reset defines. A comp_clk pulse under way when reset arrives ends
     // with the low half of clk, because the gating latch holds while clk is low.
     task automatic check_reset_values(input string where, input bit check_comp_clk = 1'b1);
-        expect_true(sample === 1'b0 && dac_p === 9'd0 && dac_n === 9'd0 && data === 10'd0 && valid === 1'b0,
+        expect_true(sample === 1'b0 && dac_p === 10'd0 && dac_n === 10'd0 && data === 10'd0 && valid === 1'b0,
                     $sformatf("reset values wrong %s", where));
         if (check_comp_clk)
             expect_true(comp_clk === 1'b0, $sformatf("comp_clk high %s", where));

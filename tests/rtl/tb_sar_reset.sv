@@ -12,8 +12,8 @@ module tb_sar_reset;
     logic       comp_p = 1'b0;
     logic       sample;
     logic       comp_clk;
-    logic [8:0] dac_p;
-    logic [8:0] dac_n;
+    logic [9:0] dac_p;
+    logic [9:0] dac_n;
     logic [9:0] data;
     logic       valid;
 
@@ -36,8 +36,10 @@ module tb_sar_reset;
         comp_p = $urandom(seed) % 2;
     end
 
+    // Test each output on its own: Icarus reads a concatenation wider than 32 bits as unknown
     function automatic bit outputs_known();
-        return !$isunknown({sample, comp_clk, dac_p, dac_n, data, valid});
+        return !$isunknown(sample) && !$isunknown(comp_clk) && !$isunknown(dac_p) && !$isunknown(dac_n)
+               && !$isunknown(data) && !$isunknown(valid);
     endfunction
 
     task automatic expect_true(input bit condition, input string what);
@@ -71,7 +73,7 @@ module tb_sar_reset;
     endtask
 
     task automatic expect_reset_values(input string where);
-        expect_true(sample === 1'b0 && dac_p === 9'd0 && dac_n === 9'd0 && data === 10'd0 && valid === 1'b0,
+        expect_true(sample === 1'b0 && dac_p === 10'd0 && dac_n === 10'd0 && data === 10'd0 && valid === 1'b0,
                     $sformatf("reset values wrong %s", where));
     endtask
 
@@ -120,7 +122,7 @@ module tb_sar_reset;
             watch(8, "in power-down");
             expect_true(logic_clock_edges == edges, "logic clock ran in power-down after reset");
         end
-        expect_true(sample === 1'b1 && dac_p === 9'd0 && dac_n === 9'd0 && valid === 1'b0 && comp_clk === 1'b0,
+        expect_true(sample === 1'b1 && dac_p === 10'd0 && dac_n === 10'd0 && valid === 1'b0 && comp_clk === 1'b0,
                     "not parked after reset with pd high");
         pd = 1'b0;
         watch(40, "after wake");

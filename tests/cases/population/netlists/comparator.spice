@@ -1,0 +1,1 @@
+* comparator extraction for the population summary tests

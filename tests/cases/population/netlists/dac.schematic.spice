@@ -1,0 +1,1 @@
+* dac schematic for the population summary tests

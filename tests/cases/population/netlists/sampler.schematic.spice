@@ -1,0 +1,1 @@
+* sampler schematic for the population summary tests

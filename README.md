@@ -2,16 +2,16 @@
 
 Amesar is a 10-bit, 100 kS/s differential SAR ADC hard macro on SKY130 for duty-cycled neural and
 biopotential recording chips. It samples a ±1.2 V differential input at 0.9 V common mode on the top plates
-of two binary MIM capacitor arrays, switches them monotonically, and resolves each bit with a dynamic
+of two MIM capacitor arrays, switches them monotonically with one redundant step, and resolves each bit with a dynamic
 floating inverter amplifier (FIA) pre-amplifier driving a StrongARM latch. It runs from 1.62 to 1.98 V and
 0 to 85 C, with a 1.6 MHz clock and a 1.2 V reference supplied through 100 Ω. Power-down gates the clock and
 parks the capacitor arrays.
 
 ```
  vinp ─[sampler]─┬─ top_p ────────────────┐     ┌──────────────────┐
-                 │  [dac, 512 units] ◄── dac_p[8:0]  fia ──► latch ─┼─ comp_p ──┐
+                 │  [dac, 512 units] ◄── dac_p[9:0]  fia ──► latch ─┼─ comp_p ──┐
  vinn ─[sampler]─┼─ top_n ────────────────┘     │ (C_RES)    (SR)  │           │
-                 │  [dac, 512 units] ◄── dac_n[8:0]                 │           │
+                 │  [dac, 512 units] ◄── dac_n[9:0]                 │           │
                  │                    ▲         └────────▲─────────┘           ▼
         sample ──┘                    └────── sar_logic ─┴ comp_clk ◄─ clk rst_n pd
                                                   │
@@ -108,12 +108,13 @@ runs `bash .ci/run`, which checks the tools and calls `make test`.
 | `make budget` | the extracted comparator's energy per decision split by part at tt (`comparator_budget` in `signoff/analysis/comparator.toml`, outside CI) |
 | `make sensitivity` | the trip point's shift per millivolt of threshold shift of each comparator device at CM 0.3, 0.6 and 0.9 V, tt and ss_cold, extracted (`comparator_sensitivity` in `signoff/analysis/comparator.toml`, outside CI, about 20 CPU-minutes a corner) |
 | `make adc` | the whole converter on eight DC inputs at tt |
-| `make transitions` | the whole converter on inputs either side of the transitions to codes 256, 512 and 768, five mismatch samples at ss_cold (`adc_transitions`) |
+| `make transitions` | the whole converter on inputs either side of the transitions to codes 256, 496, 512, 528 and 768, five mismatch samples at ss_cold (`adc_transitions`) |
 | `make sampler` | the sampler bench at tt |
 | `make layout` | draws the comparator in Magic (`layout/comparator.tcl`) into `build/layout/comparator.gds` |
 | `make pex` | matches and extracts the drawn comparator (`signoff extract`) into `build/extracted/` |
 | `make layout-png` | renders `doc/comparator_layout.png` from the GDS (`layout/render.py`) |
 | `make mc` | 30 mismatch samples of `comparator_offset` and `adc_dc` at tt, summarised in `doc/mc.rst` (outside CI) |
+| `make population` | 20 mismatch samples of `comparator_offset` and `adc_transitions` at ss_cold, tt and ff_hot, every sample listed in `doc/mc.rst` beside the `make mc` run (outside CI, about 40 minutes on 6 cores) |
 | `make corners` | each block's shortest bench, `comparator_stress` and `adc_dc` at sf, fs and the crossings, summarised in `doc/corners.rst` (outside CI) |
 | `make model` | compiles the real-number model with the SAR logic and compares it with the transistors at tt (`model_agreement`) |
 | `make sndr` | converts the near-Nyquist sine on the model at tt |
@@ -141,11 +142,18 @@ comparator is forward biased by more than 0.12 V (`comparator_power_up`).
 
 ## Operation
 
-A conversion takes 16 clocks. The sampler tracks in cycles 0 to 4 and opens on the rising edge that starts
-cycle 5. From then on, `comp_clk` is high while `clk` is low, so the comparator decides half a clock after the
-sampler opened or the DAC last switched. Each rising edge from cycle 6 to 15 registers the decision of the cycle
-before, MSB first, and for bits 9 to 1 switches the capacitor of the higher side from vref to vss. On the next
-cycle 0, `data` loads and `valid` is high for one clock.
+A conversion takes 16 clocks. The sampler tracks in cycles 0 to 3 and opens on the rising edge that starts
+cycle 4. From then on, `comp_clk` is high while `clk` is low, so the comparator decides half a clock after the
+sampler opened or the DAC last switched: eleven decisions in cycles 4 to 14, over a hold of 10.5 clocks. Each
+rising edge from cycle 5 to 14 registers the decision of the cycle before and switches a capacitor of the higher
+side from vref to vss, with the weights 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 units in that order (`dac_p[9:0]`,
+`dac_n[9:0]`, bit 9 first); the edge that ends cycle 14 registers the last decision, which switches nothing. The
+second 8-unit step is redundant: the MSB gave up 8 of its units to it, so each side still has 512 units and the
+same LSB, and a decision from the MSB to the first 8-unit step may be wrong by up to 16 units (MSB) or 8 units
+(the others), about 37 or 18 mV at the input, and is made good by the steps after it. Those early decisions are
+the ones made at a common mode well above its final 0.3 V, so the comparator's offset change over common mode
+no longer moves one code transition against another. On the next cycle 0, `data` loads with twice the units
+switched on the P side plus the last decision, 0 to 1023, and `valid` is high for one clock.
 
 While `pd` is high, `comp_clk` stays low, the sampler tracks, every bottom plate is parked at vref and the logic
 clock is gated. A power-down seen before the last edge of a conversion discards it. A power-down first seen on
@@ -159,7 +167,7 @@ ends that pulse only when `clk` rises, because the clock gate holds its enable w
 | Block | File | Design |
 |---|---|---|
 | Sampler | `analog/sampler.sch` | bootstrapped 4/0.15 NMOS beside a 4/1 LVT PMOS, opening about 15 to 60 ns after `sample` falls; the boost PMOS devices sit in a well switched between vdda and the boosted node |
-| DAC | `analog/dac.sch` | 512 units of 2 × 2 µm cap_mim_m3_1, weights 256 to 1 and a dummy at vref, inverter drivers on vref. Generated by `analog/dac_sch.py` |
+| DAC | `analog/dac.sch` | 512 units of 2 × 2 µm cap_mim_m3_1, weights 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 (the second 8 redundant) and a dummy at vref, inverter drivers on vref. Generated by `analog/dac_sch.py` |
 | FIA | `analog/fia.sch` | inverter pair (LVT NMOS 3.5/0.5, PMOS 3/0.5) on a floating 150 fF reservoir charged to vdda; outputs cleared to vss in reset and started near 0.9 V by sharing with 80 fF capacitors precharged to vref, whose switches sit in an n-well on vref |
 | Latch | `analog/latch.sch` | StrongARM with an LVT NMOS input pair, buffered outputs, NAND SR latch and a `done_n` flag |
 | Comparator | `analog/comparator.spice`, `layout/comparator.tcl` | FIA, latch, a poly-resistor delay line that ends the share pulse at its tap and clocks the latch at its far end, and the quench that opens the FIA tail once the latch has decided; drawn in Magic Tcl as one cell with a common-centroid ABBA input pair with dummies, and signed off on its extraction |

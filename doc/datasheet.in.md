@@ -2,10 +2,10 @@
 
 Amesar is a differential 10-bit successive-approximation ADC hard macro on SKY130 for duty-cycled neural
 and biopotential recording chips. It samples a ±1.2 V differential input at 0.9 V common mode on the top
-plates of two binary MIM capacitor arrays, switches them monotonically, and resolves each bit with a
-comparator made of a dynamic floating inverter amplifier (FIA) driving a StrongARM latch. It has no static
-bias, so it draws only leakage between conversions and in power-down. It runs from 1.62 to 1.98 V and 0 to
-85 C with a 1.6 MHz clock and a 1.2 V reference.
+plates of two MIM capacitor arrays, switches them monotonically with one redundant step, and resolves
+each decision with a comparator made of a dynamic floating inverter amplifier (FIA) driving a StrongARM
+latch. It has no static bias, so it draws only leakage between conversions and in power-down. It runs
+from 1.62 to 1.98 V and 0 to 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
 Every figure in this datasheet comes from {{run}}, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
@@ -31,11 +31,15 @@ comparator is forward biased by more than 0.12 V (`comparator_power_up`).
 
 ## Operation
 
-A conversion takes 16 clocks, so a 1.6 MHz clock gives 100 kS/s. The sampler tracks in cycles 0 to 4 and
-opens on the rising edge that starts cycle 5. From then on the comparator is clocked while clk is low, half
-a clock after the sampler opened or the DAC last switched. Each rising edge from cycle 6 to 15 registers
-the decision of the cycle before, MSB first, and for bits 9 to 1 switches the capacitor of the higher side
-from vref to vss. The top-plate common mode therefore falls by about 0.6 V during a conversion, from 0.9 V
+A conversion takes 16 clocks, so a 1.6 MHz clock gives 100 kS/s. The sampler tracks in cycles 0 to 3 and
+opens on the rising edge that starts cycle 4. From then on the comparator is clocked while clk is low, half
+a clock after the sampler opened or the DAC last switched, and decides eleven times in cycles 4 to 14. Each
+rising edge from cycle 5 to 14 registers the decision of the cycle before and switches a capacitor of the
+higher side from vref to vss, with weights of 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 units of the 512 on
+each side; the last decision switches nothing. The second 8-unit step is redundant, so a decision from the
+MSB to the first 8-unit step may be wrong by up to 16 units (the MSB) or 8 units (about 37 or 18 mV at the
+input) and is made good by the steps after it. The code is twice the units switched on the P side plus the
+last decision. The top-plate common mode therefore falls by about 0.6 V during a conversion, from 0.9 V
 toward 0.3 V for an input at 0.9 V common mode. The converter accepts an input common mode of 0.8 to 1.0 V,
 so the comparator works from a common mode of 1.0 V down to 0.2 V, and with inputs beyond full scale each
 pin may be anywhere from 0 V to vdda. Inputs beyond full scale convert to 0 or 1023.
@@ -43,14 +47,14 @@ On the next cycle 0, data loads and valid is high for one clock.
 
 | Cycle | sample | Comparator | DAC |
 |---|---|---|---|
-| 0 to 4 | high, top plates track the input | idle | every bottom plate at vref |
-| 5 | falls on the rising edge | decides bit 9 while clk is low | held |
-| 6 to 14 | low | decides bits 8 to 0 | one bit of the higher side switched on each rising edge |
+| 0 to 3 | high, top plates track the input | idle | every bottom plate at vref |
+| 4 | falls on the rising edge | decides the 248-unit step while clk is low | held |
+| 5 to 14 | low | decides the steps of 128 to 1 unit, then the last decision | one step of the higher side switched on each rising edge from cycle 5 to 14 |
 | 15 | low | idle | held |
 | next 0 | high | idle | returns to vref, data and valid load |
 
 You should drive the input through a source impedance of 1 kΩ or less per side, since the benches do so,
-and settle it by the end of cycle 4. The reference must be within 100 Ω of vref at the macro.
+and settle it by the end of cycle 3. The reference must be within 100 Ω of vref at the macro.
 
 While pd is high, the comparator clock stays low, the sampler tracks, every bottom plate is parked at vref
 and the logic clock is gated. A power-down seen before the last edge of a conversion discards it. A
