@@ -489,10 +489,11 @@ Major transitions over the mismatch population
    the population's figures.
 
    The change costs one comparator decision more, a hold of 10.5 clocks instead of 9.5 and one more
-   control line a side. At tt the converter's power rose from 1.45 to 1.56 µW and the DC line and wake
-   rows read the same 0.49 LSB (``signoff sim signoff/amesar.toml adc_dc adc_wake --corner tt``). The
-   sampler's droop over the longer hold is 0.42 mV at ff, 85 C, 1.62 V, on the switched hold that the
-   bench now judges, against 1.17 mV.
+   control line a side. In the CI run of 29da5eb the converter's power at tt rose from 1.45 to 1.56 µW,
+   the DC line read the same 0.49, 0.46 and 0.46 LSB at tt, ss_cold and ff_hot, and the first conversion
+   after wake 0.49, 0.54 and 0.46 LSB against 0.49, 0.46 and 0.46 LSB before. The sampler's droop over the
+   longer hold is 0.42 mV at ff, 85 C, 1.62 V, on the switched hold that the bench now judges, against
+   1.17 mV.
 
 Layout
 ------
@@ -603,6 +604,11 @@ by side, and on the machine of c8500b5's run it took about 530 s, against the 10
 configuration then gave ``adc_dc``, ``adc_wake``, ``adc_transitions`` and ``sndr`` (15 for
 ``model_agreement``). A time-out there is the likely cause, not a confirmed one. These benches now run under
 signoff's own limit of 30 minutes, which only a hung run reaches.
+
+With the redundant decision, a whole CI run of 29da5eb on a fresh clone took 1447 s on this machine: 1024 s for
+the rows of ``signoff run signoff/amesar.toml`` and 388 s for its three faults. The five ``adc_transitions``
+samples search five transitions now, 244 to 263 s each, and the logic fault of the redundant step makes
+three faults, so the DAC fault's 15 SNDR reruns run two at a time again.
 
 Model
 -----

@@ -20,9 +20,9 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit c8500b5, which differs
-from this revision only in its documents and in an unused vector of the offset deck (the offset rows at tt
-gave the same figures without it), unless the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit 29da5eb on a fresh
+clone, which differs from this revision only in its documents and in the reasons of `signoff/pending`, unless
+the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
@@ -31,48 +31,49 @@ blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
 |---|---|---|---|---|---|
 | Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | extracted | 10.85 ns | 17.49 ns | 8.21 ns |
 | Decision time ratio over CM | ≤ 3 | extracted | 1.04 | 1.05 | 1.03 |
-| Comparator alone, decision time at 1 mV, CM 0.3 and 0.9 V (`signoff run signoff/comparator.toml`) | ≤ 20 ns | extracted | 10.62 ns | 17.17 ns | 8.06 ns |
-| FIA gain at the latch clock, CM 0.3 to 0.9 V (project) | ≥ 4 | extracted | 11.60 | 5.98 | 14.30 |
-| FIA gain at 85 C, 1.62 V (project) | ≥ 4 | extracted | | 9.70 | 9.91 |
+| Comparator alone, decision time at 1 mV, CM 0.3 and 0.9 V (`signoff run signoff/comparator.toml`) | ≤ 20 ns | extracted | 10.62 ns | 17.17 ns | 8.05 ns |
+| FIA gain at the latch clock, CM 0.3 to 0.9 V (project) | ≥ 4 | extracted | 11.59 | 5.98 | 14.30 |
+| FIA gain at 85 C, 1.62 V (project) | ≥ 4 | extracted | | 9.69 | 9.91 |
 | Comparator hysteresis (project) | ≤ 0.1 LSB | extracted | 0 LSB | 0 LSB | 0 LSB |
-| Comparator offset change over CM, 5 mismatch samples (project) | ≤ 1 mV | extracted | 0.47 mV | 0.94 mV | 0.27 mV |
+| Comparator offset change over CM, 5 mismatch samples (project) | ≤ 1 mV | extracted | 1.17 mV, pending | 1.33 mV, pending | 0.82 mV |
 | DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.46 LSB | 0.46 LSB |
 | DC line error, 5 mismatch samples (project) | ≤ 1 LSB (tt) | converter | 0.49 LSB | | |
-| Code step across codes 256, 512 and 768, inputs 0.5 LSB apart, 5 mismatch samples (project; tt from `signoff sim signoff/amesar.toml adc_transitions --corner tt --samples 5`) | ≤ 1 (ss_cold) | converter | 1 | 1 | |
-| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.46 LSB | 0.46 LSB |
-| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | converter | 0.15 nA | 0.12 nA | 0.51 nA |
-| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | converter | 1.45 µW | | |
+| Code step across codes 256, 496, 512, 528 and 768, inputs 0.5 LSB apart, 5 mismatch samples (project; tt and ff_hot from `make population`, 20 samples) | ≤ 1 (ss_cold) | converter | 1 | 1 | 1 |
+| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.54 LSB | 0.46 LSB |
+| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | converter | 0.15 nA | 0.12 nA | 0.52 nA |
+| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | converter | 1.56 µW | | |
 | Offset, untrimmed (no mismatch) | reported | converter | −0.125 LSB | −0.125 LSB | −0.25 LSB |
 | Gain error, untrimmed | reported | converter | +1.62 % | +1.29 % | +2.06 % |
-| Junction forward bias margin to 0.3 V, comparator, CM 0.2 to 1.0 V and inputs at the rails (project) | ≥ 0 mV | extracted | 9.6 mV | −30.6 mV, pending | −14.0 mV, pending |
-| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −43.9 mV, pending | −15.2 mV, pending |
-| Gate and drain-source margin to vdda + 0.1 V, comparator, same cases (project) | ≥ 0 mV | extracted | −196 mV, pending | −232 mV, pending | −209 mV, pending |
+| Junction forward bias margin to 0.3 V, comparator, CM 0.2 to 1.0 V and inputs at the rails (project) | ≥ 0 mV | extracted | 9.7 mV | −30.6 mV, pending | −13.9 mV, pending |
+| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −44.0 mV, pending | −15.1 mV, pending |
+| Gate and drain-source margin to vdda + 0.1 V, comparator, same cases (project) | ≥ 0 mV | extracted | −196 mV, pending | −232 mV, pending | −208 mV, pending |
 | The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −243 mV, pending | −212 mV, pending |
 | Supply order, vref first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 190 mV, 1.26 µA | 193 mV, 1.74 µA | 188 mV, 0.72 µA |
-| Supply order, vdda first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 258 mV, 1.43 µA | 266 mV, 2.07 µA | 251 mV, 0.76 µA |
-| Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.1, 12.5 mV | 41.5, 12.4 mV | 72.6, 15.3 mV |
+| Supply order, vdda first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 258 mV, 1.43 µA | 266 mV, 2.07 µA | 250 mV, 0.76 µA |
+| Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.3, 12.7 mV | 41.5, 12.5 mV | 72.6, 15.7 mV |
+| Sampler droop over the 6.56 µs hold, 1.5 V pin, larger of the static and the switched hold (project) | ≤ 1.17 mV (ff, 85 C, 1.62 V) | schematic | | | 0.42 mV |
 | Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 187 µV | 222 µV | 200 µV |
 | Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 993 fJ, pending | | |
-| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.79 dB | 60.98 dB | 60.75 dB |
-| Model against transistors, eight DC inputs | ≤ 1 LSB | model, converter | 1 LSB | 0 LSB | 1 LSB |
+| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.99 dB | 60.82 dB | 61.16 dB |
+| Model against transistors, eight DC inputs | ≤ 1 LSB | model, converter | 1 LSB | 1 LSB | 1 LSB |
 | Logic bench failures, around the model at typical parameters | 0 | RTL | 0 | | |
-| Routed SAR logic: violations, setup and hold slack at the slow and fast corners with a 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | flow | 0, 8.76 ns, 0.29 ns | | |
+| Routed SAR logic: violations, setup and hold slack at the slow and fast corners with a 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | flow | 0, 8.64 ns, 0.26 ns | | |
 
 The DC line error at tt lies 0.08 LSB above the quantization floor of the eight inputs (0.405 LSB, printed by
-the bench as `floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. With 30
-mismatch samples at tt (`make mc`, `doc/mc.rst`), the comparator offset has a sigma of 1.9 LSB, its change over
-CM a mean of 0.57 mV with 3 of 30 samples above 1 mV (at most 1.6 mV), and the DC line error is at most
-0.49 LSB. The five fixed samples of the offset and transition rows are a regression check, not a yield, and
-the larger populations miss both rows. Besides the 3 of 30 at tt above, the design review's run of 81f1278
-with 20 samples at ss_cold (`signoff sim signoff/amesar.toml comparator_offset adc_transitions --corner
-ss_cold --samples 20`) read an offset change over CM above 1 mV in 12 of the 20 (up to 3.30 mV), and a
-step of two codes across code 512 in 7 of the 20. At tt and ff_hot every one of 20 samples stepped by 1.
-The offset deck of this revision gives the trip points of 81f1278 within one 39 µV step, and
-`signoff/pending` lists the population under `offset-population`. At the skewed corners and the crossings of supply and temperature (`make corners`, `doc/corners.rst`)
-every converter row and every comparator row of decision time, FIA gain and sign holds. The comparator's
-junction and gate margins miss there as at the sign-off corners, down to −64 mV and −263 mV at fs, 0 C, 1.98 V,
-and the sampler's junction and gate margins miss at some of them. Rows that are not met or
-not built yet, with their reasons, are listed in `signoff/pending`.
+the bench as `floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. The
+five fixed samples of the offset and transition rows are a regression check, not a yield. `make population`
+(`doc/mc.rst`) runs both benches with 20 samples at each of ss_cold, tt and ff_hot: every one of the 60
+samples steps by 1 across codes 256, 496, 512, 528 and 768, while the comparator's offset change over CM
+exceeds 1 mV in 5 of 20 samples at ss_cold (up to 5.04 mV), 2 at tt and 1 at ff_hot. The redundant decision
+absorbs a change of up to 18 mV in its early decisions, and the offset row stays in `signoff/pending`. The
+same population of the binary design before it (eabfce2) stepped by 2 across code 512 in 7 of 20 samples at
+ss_cold (design notes, Major transitions over the mismatch population). `make mc` (`doc/mc.rst`) was last run on the binary design: 30 samples at tt gave an offset sigma of
+1.9 LSB and a DC line error of at most 0.49 LSB. At the skewed corners and the crossings of supply and
+temperature (`make corners`, `doc/corners.rst`, last run on the binary design) every converter row and every
+comparator row of decision time, FIA gain and sign holds. The comparator's junction and gate margins miss
+there as at the sign-off corners, down to −64 mV and −263 mV at fs, 0 C, 1.98 V, and the sampler's junction
+and gate margins miss at some of them. Rows that are not met or not built yet, with their reasons, are listed
+in `signoff/pending`.
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -123,6 +124,80 @@ runs `bash .ci/run`, which checks the tools and calls `make test`.
 | `make unit`, `make logic-test` | the post-script, model and logic tests |
 
 To run one bench at one corner while designing, use `signoff sim signoff/amesar.toml BENCH --corner tt`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | analog in | differential input, ±1.2 V full scale at a common mode of 0.8 to 1.0 V, each pin anywhere from 0 V to vdda |
+| vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
+| vdda, vddd, vss | supply | analog supply, logic supply, common ground |
+| clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
+| rst_n | in | asynchronous reset, active low |
+| pd | in | power-down, active high, sampled on rising edges of clk |
+| data[9:0] | out | straight binary, 1023 at +1.2 V |
+| valid | out | high for one clock after each conversion |
+
+vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
+comparator is forward biased by more than 0.12 V (`comparator_power_up`).
+
+## Operation
+
+A conversion takes 16 clocks. The sampler tracks in cycles 0 to 3 and opens on the rising edge that starts
+cycle 4. From then on, `comp_clk` is high while `clk` is low, so the comparator decides half a clock after the
+sampler opened or the DAC last switched: eleven decisions in cycles 4 to 14, over a hold of 10.5 clocks. Each
+rising edge from cycle 5 to 14 registers the decision of the cycle before and switches a capacitor of the higher
+side from vref to vss, with the weights 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 units in that order (`dac_p[9:0]`,
+`dac_n[9:0]`, bit 9 first); the edge that ends cycle 14 registers the last decision, which switches nothing. The
+second 8-unit step is redundant: the MSB gave up 8 of its units to it, so each side still has 512 units and the
+same LSB, and a decision from the MSB to the first 8-unit step may be wrong by up to 16 units (MSB) or 8 units
+(the others), about 37 or 18 mV at the input, and is made good by the steps after it. Those early decisions are
+the ones made at a common mode well above its final 0.3 V, so the comparator's offset change over common mode
+no longer moves one code transition against another. On the next cycle 0, `data` loads with twice the units
+switched on the P side plus the last decision, 0 to 1023, and `valid` is high for one clock.
+
+While `pd` is high, `comp_clk` stays low, the sampler tracks, every bottom plate is parked at vref and the logic
+clock is gated. A power-down seen before the last edge of a conversion discards it. A power-down first seen on
+the edge that ends cycle 15 still delivers that result. The cycle in which `pd` is first seen low is the wake
+cycle. The sampler is open during it, so that its bootstrap capacitor is charged again however long power-down
+lasted, and cycle 0 follows. Reset waits in the same wake state. A reset asserted while `comp_clk` is high
+ends that pulse only when `clk` rises, because the clock gate holds its enable while `clk` is low.
+
+## Design
+
+| Block | File | Design |
+|---|---|---|
+| Sampler | `analog/sampler.sch` | bootstrapped 4/0.15 NMOS beside a 4/1 LVT PMOS, opening about 15 to 60 ns after `sample` falls; the boost PMOS devices sit in a well switched between vdda and the boosted node |
+| DAC | `analog/dac.sch` | 512 units of 2 × 2 µm cap_mim_m3_1, weights 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 (the second 8 redundant) and a dummy at vref, inverter drivers on vref. Generated by `analog/dac_sch.py` |
+| FIA | `analog/fia.sch` | inverter pair (LVT NMOS 3.5/0.5, PMOS 3/0.5) on a floating 150 fF reservoir charged to vdda; outputs cleared to vss in reset and started near 0.9 V by sharing with 80 fF capacitors precharged to vref, whose switches sit in an n-well on vref |
+| Latch | `analog/latch.sch` | StrongARM with an LVT NMOS input pair, buffered outputs, NAND SR latch and a `done_n` flag |
+| Comparator | `analog/comparator.spice`, `layout/comparator.tcl` | FIA, latch, a poly-resistor delay line that ends the share pulse at its tap and clocks the latch at its far end, and the quench that opens the FIA tail once the latch has decided; drawn in Magic Tcl as one cell with a common-centroid ABBA input pair with dummies, and signed off on its extraction |
+| Converter | `analog/amesar.spice` | two samplers, two DACs, the comparator and the estimated wire loads |
+| SAR logic | `rtl/sar_logic.sv`, `flow/` | synchronous logic for sky130_fd_sc_hd, `comp_clk` and the gated logic clock from `dlclkp` cells, placed and routed by the stock flow at its slow and fast corners with a 5 % derate |
+| Model | `model/amesar_model.sv`, `scripts/model_params.py` | real-number model of the analog part with the ports of `analog/amesar.spice`, whose parameters come from block simulations at the corner and sample of the run |
+
+The converter benches run the SAR logic inside ngspice through `d_cosim` and Icarus. The design review of the
+plan is kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in
+`doc/design_notes.rst`.
+
+## Run times
+
+A whole CI run, `bash .ci/run` on a fresh clone of commit 29da5eb with an empty HOME, took 1447 s of wall time
+(7985 s user, 98 s system) on an 8-core machine, under the 25-minute budget. `make test` took 1441 s of it,
+1024 s in the rows of `signoff run signoff/amesar.toml` and 388 s in its three planted faults, since signoff
+splits the cores among a configuration's faults and the DAC fault's SNDR reruns then run two at a time. The
+same commit's landing run is not timed yet. The last landing run on record, of eabfce2, took 2234 s and
+failed on a row that its printed output does not name, while that commit's `signoff run
+signoff/amesar.toml`, most of a CI run, took about 1160 s on this machine with every row met but the pending
+ones (design notes, CI time at its budget).
+
+The longest decks are `adc_wake` at each corner, 288 to 290 s of wall time each in the 29da5eb run, and the
+five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. The rows with
+mismatch run 15 samples of `comparator_offset` and five of `adc_transitions` at ss_cold. `make mc`,
+`make population` and `make corners` run outside CI; `make population` took about 55 minutes with 8 jobs (34 for the first run, 21 for the offset bench run again).
+
+The datasheet, `doc/datasheet.md`, and its plots were written by `scripts/datasheet.py` from that CI run's
+folder, with the datasheet template of this revision.
 
 ## Pins
 

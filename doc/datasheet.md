@@ -4,12 +4,12 @@
 
 Amesar is a differential 10-bit successive-approximation ADC hard macro on SKY130 for duty-cycled neural
 and biopotential recording chips. It samples a ±1.2 V differential input at 0.9 V common mode on the top
-plates of two binary MIM capacitor arrays, switches them monotonically, and resolves each bit with a
-comparator made of a dynamic floating inverter amplifier (FIA) driving a StrongARM latch. It has no static
-bias, so it draws only leakage between conversions and in power-down. It runs from 1.62 to 1.98 V and 0 to
-85 C with a 1.6 MHz clock and a 1.2 V reference.
+plates of two MIM capacitor arrays, switches them monotonically with one redundant step, and resolves
+each decision with a comparator made of a dynamic floating inverter amplifier (FIA) driving a StrongARM
+latch. It has no static bias, so it draws only leakage between conversions and in power-down. It runs
+from 1.62 to 1.98 V and 0 to 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
-Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 03:07 UTC, checked out at c8500b5, unless the text names another run. The source column
+Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 07:38 UTC, checked out at 29da5eb, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
 an xschem schematic with estimated wire loads, "converter" is the whole converter on transistors (schematic
 sampler and DAC with the extracted comparator, and the SAR logic in Icarus through ngspice's d_cosim), and
@@ -33,11 +33,15 @@ comparator is forward biased by more than 0.12 V (`comparator_power_up`).
 
 ## Operation
 
-A conversion takes 16 clocks, so a 1.6 MHz clock gives 100 kS/s. The sampler tracks in cycles 0 to 4 and
-opens on the rising edge that starts cycle 5. From then on the comparator is clocked while clk is low, half
-a clock after the sampler opened or the DAC last switched. Each rising edge from cycle 6 to 15 registers
-the decision of the cycle before, MSB first, and for bits 9 to 1 switches the capacitor of the higher side
-from vref to vss. The top-plate common mode therefore falls by about 0.6 V during a conversion, from 0.9 V
+A conversion takes 16 clocks, so a 1.6 MHz clock gives 100 kS/s. The sampler tracks in cycles 0 to 3 and
+opens on the rising edge that starts cycle 4. From then on the comparator is clocked while clk is low, half
+a clock after the sampler opened or the DAC last switched, and decides eleven times in cycles 4 to 14. Each
+rising edge from cycle 5 to 14 registers the decision of the cycle before and switches a capacitor of the
+higher side from vref to vss, with weights of 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 units of the 512 on
+each side; the last decision switches nothing. The second 8-unit step is redundant, so a decision from the
+MSB to the first 8-unit step may be wrong by up to 16 units (the MSB) or 8 units (about 37 or 18 mV at the
+input) and is made good by the steps after it. The code is twice the units switched on the P side plus the
+last decision. The top-plate common mode therefore falls by about 0.6 V during a conversion, from 0.9 V
 toward 0.3 V for an input at 0.9 V common mode. The converter accepts an input common mode of 0.8 to 1.0 V,
 so the comparator works from a common mode of 1.0 V down to 0.2 V, and with inputs beyond full scale each
 pin may be anywhere from 0 V to vdda. Inputs beyond full scale convert to 0 or 1023.
@@ -45,14 +49,14 @@ On the next cycle 0, data loads and valid is high for one clock.
 
 | Cycle | sample | Comparator | DAC |
 |---|---|---|---|
-| 0 to 4 | high, top plates track the input | idle | every bottom plate at vref |
-| 5 | falls on the rising edge | decides bit 9 while clk is low | held |
-| 6 to 14 | low | decides bits 8 to 0 | one bit of the higher side switched on each rising edge |
+| 0 to 3 | high, top plates track the input | idle | every bottom plate at vref |
+| 4 | falls on the rising edge | decides the 248-unit step while clk is low | held |
+| 5 to 14 | low | decides the steps of 128 to 1 unit, then the last decision | one step of the higher side switched on each rising edge from cycle 5 to 14 |
 | 15 | low | idle | held |
 | next 0 | high | idle | returns to vref, data and valid load |
 
 You should drive the input through a source impedance of 1 kΩ or less per side, since the benches do so,
-and settle it by the end of cycle 4. The reference must be within 100 Ω of vref at the macro.
+and settle it by the end of cycle 3. The reference must be within 100 Ω of vref at the macro.
 
 While pd is high, the comparator clock stays low, the sampler tracks, every bottom plate is parked at vref
 and the logic clock is gated. A power-down seen before the last edge of a conversion discards it. A
@@ -76,44 +80,44 @@ in signoff/pending.
 | Eight DC inputs, largest distance of a code from the line fitted through the codes, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 |  |  | met |
 | Eight DC inputs, largest distance of a code from the line fitted through the codes | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.464 | 0.464 | met |
 | First conversion after power-down is released one clock before sampling, distance from the fitted line, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 |  |  | met |
-| First conversion after power-down is released one clock before sampling, distance from the fitted line | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.464 | 0.464 | met |
-| Analog and reference supply current in power-down, schematic | ≤ 100 nA | converter, extracted comparator |  |  | 0.509 | met |
-| Analog and reference power at 100 kS/s, schematic | ≤ 2.5 uW | converter, extracted comparator | 1.45 |  |  | met |
+| First conversion after power-down is released one clock before sampling, distance from the fitted line | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.536 | 0.464 | met |
+| Analog and reference supply current in power-down, schematic | ≤ 100 nA | converter, extracted comparator |  |  | 0.525 | met |
+| Analog and reference power at 100 kS/s, schematic | ≤ 2.5 uW | converter, extracted comparator | 1.56 |  |  | met |
 | Untrimmed offset, reported | reported | converter, extracted comparator | −0.125 | −0.125 | −0.250 | reported |
 | Untrimmed gain error, reported | reported | converter, extracted comparator | 1.62 | 1.29 | 2.06 | reported |
-| SNDR near Nyquist, model with mismatched DAC weights and the estimated comparator noise | ≥ 56 dB | model | 60.8 (worst of 5 samples) | 61.0 (worst of 5 samples) | 60.7 (worst of 5 samples) | met |
-| Largest difference between model and transistor codes over the eight DC inputs | ≤ 1 LSB | model and converter | 1 | 0 | 1 | met |
+| SNDR near Nyquist, model with mismatched DAC weights and the estimated comparator noise | ≥ 56 dB | model | 61.0 (worst of 5 samples) | 60.8 (worst of 5 samples) | 61.2 (worst of 5 samples) | met |
+| Largest difference between model and transistor codes over the eight DC inputs | ≤ 1 LSB | model and converter | 1 | 1 | 1 | met |
 | Failed checks of the self-checking logic bench | ≤ 0 | RTL and model | 0 |  |  | met |
 | Outputs unknown after reset in Icarus | ≤ 0 | RTL | 0 |  |  | met |
 | Violations left by the routed OpenROAD flow | ≤ 0 | routed layout | 0 |  |  | met |
-| Worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 8.76 |  |  | met |
-| Worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 0.290 |  |  | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 8.64 |  |  | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 0.256 |  |  | met |
 | Comparator input-referred noise, estimated from .noise, extracted | ≤ 400 uV | extracted | 187 | 222 | 200 | stretch, met |
 | Comparator energy per decision, extracted, typical | ≤ 300 fJ | extracted | 993 |  |  | stretch, missed |
 | Comparator decisions of the wrong sign at ±1 mV (CM 0.3 to 0.9 V) and ±1.2 V (CM 0.9 V) | ≤ 0 | extracted | 0 | 0 | 0 | met |
-| Top-plate droop over 6 us with a 1.5 V pin, fast, 85 C, 1.62 V (0.5 LSB) | ≤ 1.17 mV | schematic |  |  | 0.0010 (1.62 V) | met |
-| Least margin of either top plate to VSS - 0.3 V and VDDA + 0.3 V, power-down entered in cycles 2 and 9 and on wake | ≥ 0 mV | converter, extracted comparator | 468 | 441 | 475 | met |
-| Top-plate error 250 ns after the MSB switches, through the 100 Ohm reference | ≤ 0.25 LSB | schematic | 0.0001 | 0 | 0.0003 | met |
-| Analog and reference supply current in power-down, each supply's drawn current counted, every corner | ≤ 100 nA | converter, extracted comparator | 0.150 | 0.122 | 0.509 | met |
-| Hold-step error over the eight DC inputs after a line fit, differential, the converter's budget beyond the floor | ≤ 0.4 LSB | schematic | 0.0040 | 0.0005 | 0.0195 | met |
+| Top-plate droop over the 6.56 us hold with a 1.5 V pin, the larger of the hold at the pin and the switched hold, fast, 85 C, 1.62 V (0.5 LSB) | ≤ 1.17 mV | schematic |  |  | 0.416 (1.62 V) | met |
+| Least margin of either top plate to VSS - 0.3 V and VDDA + 0.3 V, power-down entered in cycles 2 and 9 and on wake | ≥ 0 mV | converter, extracted comparator | 498 | 442 | 499 | met |
+| Top-plate error 250 ns after the MSB switches, through the 100 Ohm reference | ≤ 0.25 LSB | schematic | 0.0001 | 0.0001 | 0.0002 | met |
+| Analog and reference supply current in power-down, each supply's drawn current counted, every corner | ≤ 100 nA | converter, extracted comparator | 0.153 | 0.124 | 0.525 | met |
+| Hold-step error over the eight DC inputs after a line fit, differential, the converter's budget beyond the floor | ≤ 0.4 LSB | schematic | 0.0046 | 0.0006 | 0.0196 | met |
 | FIA gain at the latch clock, slope between +1 and -1 mV at each CM from 0.3 to 0.9 V | ≥ 4 | extracted | 11.6 | 5.98 | 14.3 | met |
-| FIA gain at the crossings of slow and fast process with 85 C and 1.62 V | ≥ 4 | extracted |  | 9.70 (85 C, 1.62 V) | 9.91 (85 C, 1.62 V) | met |
-| Margin of the largest source or drain forward bias in the comparator to 0.3 V, +-1 mV at CM 0.2 to 1.0 V, full scale and over range | ≥ 0 mV | extracted | 9.61 | −30.6 | −14.0 | open, listed in signoff/pending |
-| Least margin of any gate-to-source, gate-to-drain or drain-to-source voltage in the comparator to the corner's vdda + 0.1 V (5 V devices to 5 V and 10.5 V) | ≥ 0 mV | extracted | −196 | −232 | −209 | open, listed in signoff/pending |
-| Comparator junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −43.9 (0 C, 1.98 V) | −15.2 (0 C, 1.98 V) | open, listed in signoff/pending |
+| FIA gain at the crossings of slow and fast process with 85 C and 1.62 V | ≥ 4 | extracted |  | 9.69 (85 C, 1.62 V) | 9.91 (85 C, 1.62 V) | met |
+| Margin of the largest source or drain forward bias in the comparator to 0.3 V, +-1 mV at CM 0.2 to 1.0 V, full scale and over range | ≥ 0 mV | extracted | 9.70 | −30.6 | −13.9 | open, listed in signoff/pending |
+| Least margin of any gate-to-source, gate-to-drain or drain-to-source voltage in the comparator to the corner's vdda + 0.1 V (5 V devices to 5 V and 10.5 V) | ≥ 0 mV | extracted | −196 | −232 | −208 | open, listed in signoff/pending |
+| Comparator junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −44.0 (0 C, 1.98 V) | −15.1 (0 C, 1.98 V) | open, listed in signoff/pending |
 | Comparator gate and drain-source margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −243 (0 C, 1.98 V) | −212 (0 C, 1.98 V) | open, listed in signoff/pending |
 | Comparator junction margin to 0.3 V while vref rises before vdda, each over 1 us | ≥ 0 mV | extracted | 190 | 193 | 188 | met |
 | Comparator junction margin to 0.3 V while vdda rises before vref, each over 1 us | ≥ 0 mV | extracted | 258 | 266 | 250 | met |
 | Largest vref current while vref rises before vdda over 1 us; charging the share capacitors takes about 1 uA, a forward-biased junction takes hundreds | ≤ 10 uA | extracted | 1.26 | 1.74 | 0.722 | met |
 | Largest vref current while vdda rises before vref over 1 us | ≤ 10 uA | extracted | 1.43 | 2.07 | 0.764 | met |
-| Margin of the largest source or drain forward bias in the samplers at 0.3 and 1.5 V pins to 0.3 V | ≥ 0 mV | schematic | 90.1 | 41.5 | 72.6 | met |
-| Margin of the largest gate-to-source or gate-to-drain voltage in the samplers at 0.3 and 1.5 V pins to the corner's vdda + 0.1 V | ≥ 0 mV | schematic | 12.5 | 12.4 | 15.3 | met |
-| Sampler junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 7.34 (0 C, 1.98 V, vddd 1.98) | 62.3 (0 C, 1.98 V, vddd 1.98) | met |
-| Sampler gate margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 2.37 (0 C, 1.98 V, vddd 1.98) | 10.1 (0 C, 1.98 V, vddd 1.98) | met |
-| Largest minus smallest comparator trip point over input common mode 0.3, 0.6 and 0.9 V, five mismatch samples at each corner | ≤ 1 mV | extracted | 0.469 (worst of 5 samples) | 0.938 (worst of 5 samples) | 0.273 (worst of 5 samples) | met |
+| Margin of the largest source or drain forward bias in the samplers at 0.3 and 1.5 V pins to 0.3 V | ≥ 0 mV | schematic | 90.3 | 41.5 | 72.6 | met |
+| Margin of the largest gate-to-source or gate-to-drain voltage in the samplers at 0.3 and 1.5 V pins to the corner's vdda + 0.1 V | ≥ 0 mV | schematic | 12.7 | 12.5 | 15.7 | met |
+| Sampler junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 7.07 (0 C, 1.98 V, vddd 1.98) | 62.4 (0 C, 1.98 V, vddd 1.98) | met |
+| Sampler gate margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 5.49 (0 C, 1.98 V, vddd 1.98) | 9.22 (0 C, 1.98 V, vddd 1.98) | met |
+| Largest minus smallest comparator trip point over input common mode 0.3, 0.6 and 0.9 V, five mismatch samples at each corner | ≤ 1 mV | extracted | 1.17 (worst of 5 samples) | 1.33 (worst of 5 samples) | 0.820 (worst of 5 samples) | open, listed in signoff/pending |
 | Largest difference between the trip points after a high and after a low decision, CM 0.3 to 0.9 V | ≤ 0.1 LSB | extracted | 0 | 0 | 0 | met |
 | Eight DC inputs, largest distance of a code from the fitted line, five mismatch samples, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 (worst of 5 samples) |  |  | met |
-| Largest code step across the transitions to codes 256, 512 and 768 between two inputs at most 0.5 LSB apart, five mismatch samples | ≤ 1 | converter, extracted comparator |  | 1 (worst of 5 samples) |  | met |
+| Largest code step across the transitions to codes 256, 496, 512, 528 and 768 between two inputs at most 0.5 LSB apart, five mismatch samples | ≤ 1 | converter, extracted comparator |  | 1 (worst of 5 samples) |  | met |
 
 The noise rows are estimates from `.noise` at frozen operating points, because ngspice has no periodic
 noise analysis and its devices are silent in a transient.
@@ -139,9 +143,9 @@ at the same corner. The codes of each are listed below, and the plot shows their
 | −1.10 V | 34 / 35 | 36 / 36 | 32 / 33 |
 | −0.786 V | 171 / 171 | 172 / 172 | 169 / 170 |
 | −0.471 V | 307 / 307 | 308 / 308 | 306 / 306 |
-| −0.157 V | 443 / 443 | 443 / 443 | 443 / 443 |
-| 0.157 V | 580 / 579 | 579 / 579 | 580 / 579 |
-| 0.471 V | 716 / 715 | 715 / 715 | 717 / 716 |
+| −0.157 V | 443 / 443 | 443 / 444 | 443 / 443 |
+| 0.157 V | 580 / 579 | 579 / 579 | 580 / 580 |
+| 0.471 V | 716 / 716 | 715 / 715 | 717 / 716 |
 | 0.786 V | 852 / 852 | 851 / 851 | 853 / 853 |
 | 1.10 V | 988 / 988 | 987 / 987 | 990 / 990 |
 
