@@ -72,8 +72,9 @@ Well forward bias at the bench's first opening
    Widening the well clamp ``MWC`` from 0.42 to 2 µm made it worse (0.38 V at sf, 0 C, 1.98 V, on a scratch
    copy). A 6 × 6 µm well capacitor ``CW`` in place of 3 × 3 µm also made it worse (0.38 V), and moved the
    worst case at sf to the close after the bench's first hold, which the converter does make. Both were
-   left out. The converter never opens the sampler from the uncharged state, because reset holds it open
-   while the capacitor charges. The case stays listed in ``signoff/pending``.
+   left out. Reset holds the sampler open while the capacitor charges, but a wake after a power-down long
+   enough to drain the capacitor (20 to 30 mV/ms at ff_hot) opens it from the same state (design review,
+   R19). The case stays listed in ``signoff/pending`` until a wake bench starts from it.
 
 Comparator
 ----------
@@ -211,8 +212,9 @@ Offset change over CM with mismatch
    larger share capacitors start the FIA outputs higher. The change is sensitive to how the share pulse ends.
    Two redrawings that moved the share-gate and clock lanes of the FIA rows and the clock rows, with the same
    circuit, raised the worst change at ss_cold to 4.44 and 3.56 mV (see the energy attempts below).
-   ``make mc`` now reads a mean change of 0.57 mV and a sigma of 0.39 mV over 30 samples at tt, 3 of them
-   above 1 mV (at most 1.6 mV, ``doc/mc.rst``).
+   ``make mc`` then read a mean change of 0.57 mV and a sigma of 0.39 mV over 30 samples at tt, 3 of them
+   above 1 mV (at most 1.6 mV). On the redundant design, whose added DAC drivers change what each seed
+   draws, it reads 0.55 and 0.43 mV, 4 of 30 above 1 mV, at most 2.15 mV (``doc/mc.rst``).
    ``adc_transitions`` then reads a step of 1 across codes 256, 512 and 768 in every one of the five samples
    at tt and at ss_cold (``signoff sim signoff/amesar.toml adc_transitions --corner tt,ss_cold --samples 5``,
    extracted).
@@ -493,7 +495,8 @@ Major transitions over the mismatch population
    the DC line read the same 0.49, 0.46 and 0.46 LSB at tt, ss_cold and ff_hot, and the first conversion
    after wake 0.49, 0.54 and 0.46 LSB against 0.49, 0.46 and 0.46 LSB before. The sampler's droop over the
    longer hold is 0.42 mV at ff, 85 C, 1.62 V, on the switched hold that the bench now judges, against
-   1.17 mV.
+   1.17 mV. At ff, 85 C, 1.98 V with high passives ``make corners`` reads 2.59 µW against 2.40 µW before,
+   above the 2.5 µW that the specification states at tt, so that crossing is listed as ``corners-power``.
 
 Layout
 ------

@@ -21,7 +21,7 @@ parks the capacitor arrays.
 ## Results
 
 Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit 29da5eb on a fresh
-clone, which differs from this revision only in its documents and in the reasons of `signoff/pending`, unless
+clone, which differs from this revision only in its documents and in `signoff/pending`, unless
 the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
@@ -67,13 +67,14 @@ samples steps by 1 across codes 256, 496, 512, 528 and 768, while the comparator
 exceeds 1 mV in 5 of 20 samples at ss_cold (up to 5.04 mV), 2 at tt and 1 at ff_hot. The redundant decision
 absorbs a change of up to 18 mV in its early decisions, and the offset row stays in `signoff/pending`. The
 same population of the binary design before it (eabfce2) stepped by 2 across code 512 in 7 of 20 samples at
-ss_cold (design notes, Major transitions over the mismatch population). `make mc` (`doc/mc.rst`) was last run on the binary design: 30 samples at tt gave an offset sigma of
-1.9 LSB and a DC line error of at most 0.49 LSB. At the skewed corners and the crossings of supply and
-temperature (`make corners`, `doc/corners.rst`, last run on the binary design) every converter row and every
-comparator row of decision time, FIA gain and sign holds. The comparator's junction and gate margins miss
-there as at the sign-off corners, down to −64 mV and −263 mV at fs, 0 C, 1.98 V, and the sampler's junction
-and gate margins miss at some of them. Rows that are not met or not built yet, with their reasons, are listed
-in `signoff/pending`.
+ss_cold (design notes, Major transitions over the mismatch population). `make mc` (`doc/mc.rst`, 30 samples at
+tt) reads an offset sigma of 2.1 LSB, an offset change over CM above 1 mV in 4 of 30 samples (up to 2.15 mV)
+and a DC line error of at most 0.49 LSB. At the skewed corners and the crossings of supply and temperature
+(`make corners`, `doc/corners.rst`) every converter row and every comparator row of decision time, FIA gain
+and sign holds, but the power reaches 2.59 µW at ff, 85 C, 1.98 V with high passives against the 2.5 µW that
+the specification states at tt. The comparator's junction and gate margins miss there as at the sign-off
+corners, down to −64 mV and −263 mV at fs, 0 C, 1.98 V, and the sampler's junction and gate margins miss at
+some of them. Rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`.
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -192,85 +193,13 @@ signoff/amesar.toml`, most of a CI run, took about 1160 s on this machine with e
 ones (design notes, CI time at its budget).
 
 The longest decks are `adc_wake` at each corner, 288 to 290 s of wall time each in the 29da5eb run, and the
-five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. The rows with
+five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. Run again in one
+ngspice thread from that run's folder, with eight other runs on the machine, `adc_wake` at ss_cold took 271 s
+of CPU time (266.9 s user, 3.7 s system), under the 5 CPU-minute budget for a long deck. The rows with
 mismatch run 15 samples of `comparator_offset` and five of `adc_transitions` at ss_cold. `make mc`,
-`make population` and `make corners` run outside CI; `make population` took about 55 minutes with 8 jobs (34 for the first run, 21 for the offset bench run again).
-
-The datasheet, `doc/datasheet.md`, and its plots were written by `scripts/datasheet.py` from that CI run's
-folder, with the datasheet template of this revision.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| vinp, vinn | analog in | differential input, ±1.2 V full scale at a common mode of 0.8 to 1.0 V, each pin anywhere from 0 V to vdda |
-| vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
-| vdda, vddd, vss | supply | analog supply, logic supply, common ground |
-| clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
-| rst_n | in | asynchronous reset, active low |
-| pd | in | power-down, active high, sampled on rising edges of clk |
-| data[9:0] | out | straight binary, 1023 at +1.2 V |
-| valid | out | high for one clock after each conversion |
-
-vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
-comparator is forward biased by more than 0.12 V (`comparator_power_up`).
-
-## Operation
-
-A conversion takes 16 clocks. The sampler tracks in cycles 0 to 3 and opens on the rising edge that starts
-cycle 4. From then on, `comp_clk` is high while `clk` is low, so the comparator decides half a clock after the
-sampler opened or the DAC last switched: eleven decisions in cycles 4 to 14, over a hold of 10.5 clocks. Each
-rising edge from cycle 5 to 14 registers the decision of the cycle before and switches a capacitor of the higher
-side from vref to vss, with the weights 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 units in that order (`dac_p[9:0]`,
-`dac_n[9:0]`, bit 9 first); the edge that ends cycle 14 registers the last decision, which switches nothing. The
-second 8-unit step is redundant: the MSB gave up 8 of its units to it, so each side still has 512 units and the
-same LSB, and a decision from the MSB to the first 8-unit step may be wrong by up to 16 units (MSB) or 8 units
-(the others), about 37 or 18 mV at the input, and is made good by the steps after it. Those early decisions are
-the ones made at a common mode well above its final 0.3 V, so the comparator's offset change over common mode
-no longer moves one code transition against another. On the next cycle 0, `data` loads with twice the units
-switched on the P side plus the last decision, 0 to 1023, and `valid` is high for one clock.
-
-While `pd` is high, `comp_clk` stays low, the sampler tracks, every bottom plate is parked at vref and the logic
-clock is gated. A power-down seen before the last edge of a conversion discards it. A power-down first seen on
-the edge that ends cycle 15 still delivers that result. The cycle in which `pd` is first seen low is the wake
-cycle. The sampler is open during it, so that its bootstrap capacitor is charged again however long power-down
-lasted, and cycle 0 follows. Reset waits in the same wake state. A reset asserted while `comp_clk` is high
-ends that pulse only when `clk` rises, because the clock gate holds its enable while `clk` is low.
-
-## Design
-
-| Block | File | Design |
-|---|---|---|
-| Sampler | `analog/sampler.sch` | bootstrapped 4/0.15 NMOS beside a 4/1 LVT PMOS, opening about 15 to 60 ns after `sample` falls; the boost PMOS devices sit in a well switched between vdda and the boosted node |
-| DAC | `analog/dac.sch` | 512 units of 2 × 2 µm cap_mim_m3_1, weights 248, 128, 64, 32, 16, 8, 8, 4, 2 and 1 (the second 8 redundant) and a dummy at vref, inverter drivers on vref. Generated by `analog/dac_sch.py` |
-| FIA | `analog/fia.sch` | inverter pair (LVT NMOS 3.5/0.5, PMOS 3/0.5) on a floating 150 fF reservoir charged to vdda; outputs cleared to vss in reset and started near 0.9 V by sharing with 80 fF capacitors precharged to vref, whose switches sit in an n-well on vref |
-| Latch | `analog/latch.sch` | StrongARM with an LVT NMOS input pair, buffered outputs, NAND SR latch and a `done_n` flag |
-| Comparator | `analog/comparator.spice`, `layout/comparator.tcl` | FIA, latch, a poly-resistor delay line that ends the share pulse at its tap and clocks the latch at its far end, and the quench that opens the FIA tail once the latch has decided; drawn in Magic Tcl as one cell with a common-centroid ABBA input pair with dummies, and signed off on its extraction |
-| Converter | `analog/amesar.spice` | two samplers, two DACs, the comparator and the estimated wire loads |
-| SAR logic | `rtl/sar_logic.sv`, `flow/` | synchronous logic for sky130_fd_sc_hd, `comp_clk` and the gated logic clock from `dlclkp` cells, placed and routed by the stock flow at its slow and fast corners with a 5 % derate |
-| Model | `model/amesar_model.sv`, `scripts/model_params.py` | real-number model of the analog part with the ports of `analog/amesar.spice`, whose parameters come from block simulations at the corner and sample of the run |
-
-The converter benches run the SAR logic inside ngspice through `d_cosim` and Icarus. The design review of the
-plan is kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in
-`doc/design_notes.rst`.
-
-## Run times
-
-A whole CI run, `bash .ci/run` on a fresh clone of commit c8500b5 with an empty HOME, took 2158 s of wall
-time (14456 s user, 112 s system) on an 8-core machine whose cores are about 2.2 times slower than those of
-the machine that ran the earlier CI runs, so it says little of the 25-minute budget by itself. On the slower
-machine, `signoff run signoff/amesar.toml` took 2906 s at commit 81f1278 (2172 s for its rows, 733 s for
-its three planted faults) and 2112 s at c8500b5 (1780 s for its rows, 332 s for its two faults). The earlier
-machine ran the whole CI of f3b773f in 1427 s, 928 s of it in the rows and 447 s in the faults, and of
-9ea5236, which changed only documents, in 1524 s. The same ratios put a whole run of c8500b5 there at about
-1000 s, an estimate that no run on that machine has confirmed yet.
-
-The longest decks are `adc_wake` at each corner, 523 to 540 s of wall time each in the c8500b5 run and about
-250 s in the f3b773f run. Run again alone in one ngspice thread from the f3b773f run's folder, `adc_wake` at tt
-took 241 s of CPU time (237.2 s user, 3.3 s system), under the 5 CPU-minute budget for a long deck. The rows
-with mismatch run 15 samples of `comparator_offset` and five of `adc_transitions` at ss_cold. `make mc` (6
-jobs) and `make corners` (2 jobs) run outside CI; side by side on the earlier machine they took about 25 and
-26 minutes.
+`make population` and `make corners` run outside CI. `make population` took about 55 minutes with 8 jobs (34
+for its first run and 21 for the offset bench run again), and `make mc` and `make corners` side by side with
+4 jobs each 32 and 24 minutes.
 
 The datasheet, `doc/datasheet.md`, and its plots were written by `scripts/datasheet.py` from that CI run's
 folder, with the datasheet template of this revision.
