@@ -610,8 +610,11 @@ signoff's own limit of 30 minutes, which only a hung run reaches.
 
 With the redundant decision, a whole CI run of 29da5eb on a fresh clone took 1447 s on this machine: 1024 s for
 the rows of ``signoff run signoff/amesar.toml`` and 388 s for its three faults. The five ``adc_transitions``
-samples search five transitions now, 244 to 263 s each, and the logic fault of the redundant step makes
-three faults, so the DAC fault's 15 SNDR reruns run two at a time again.
+samples search five transitions now, 244 to 263 s each, and the logic fault of the redundant step made
+three faults, so the DAC fault's 15 SNDR reruns ran two at a time again. A run of 8c87875, which changed
+only documents, took 1520 s. The two logic faults then moved to ``signoff/logic.toml``, beside a copy of
+the ``logic_bench`` row, where they are caught in 18 s, and the DAC fault alone took 114 s on every core.
+The whole CI run of b44cbf0 took 1213 s with the same figures.
 
 Model
 -----

@@ -20,9 +20,9 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit 29da5eb on a fresh
-clone, which differs from this revision only in its documents and in `signoff/pending`, unless
-the row names another run. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit b44cbf0 on a fresh
+clone, which differs from this revision only in its documents, unless the row names another run. The runs of
+29da5eb and 8c87875, before the logic's faults moved to their own configuration, gave the same figures. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
@@ -183,14 +183,18 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone of commit 29da5eb with an empty HOME, took 1447 s of wall time
-(7985 s user, 98 s system) on an 8-core machine, under the 25-minute budget. `make test` took 1441 s of it,
-1024 s in the rows of `signoff run signoff/amesar.toml` and 388 s in its three planted faults, since signoff
-splits the cores among a configuration's faults and the DAC fault's SNDR reruns then run two at a time. The
-same commit's landing run is not timed yet. The last landing run on record, of eabfce2, took 2234 s and
-failed on a row that its printed output does not name, while that commit's `signoff run
-signoff/amesar.toml`, most of a CI run, took about 1160 s on this machine with every row met but the pending
-ones (design notes, CI time at its budget).
+A whole CI run, `bash .ci/run` on a fresh clone of commit b44cbf0 with an empty HOME, took 1213 s of wall time
+(8051 s user, 95 s system) on an 8-core machine, under the 25-minute budget. `make test` took 1207 s of it:
+1031 s in the rows of `signoff run signoff/amesar.toml`, 114 s in its planted DAC fault, and about half a
+minute each for `signoff/comparator.toml` and `signoff/logic.toml`. Two earlier runs on the same machine,
+while the converter's configuration also held the two logic faults, took 1447 s (29da5eb) and 1520 s
+(8c87875, documents only), 388 and 414 s of it in the faults: signoff divides a configuration's cores among
+its faults, so the DAC fault's 15 SNDR reruns ran two at a time. The logic faults now sit in
+`signoff/logic.toml` beside a copy of the `logic_bench` row. No landing run of these commits is timed yet.
+The last one on record, of eabfce2, took 2234 s and failed on a row that its printed output does not name,
+while that commit's `signoff run signoff/amesar.toml` took about 1160 s on this machine with every row met
+but the pending ones (design notes, CI time at its budget), so a landing machine of that speed may take near
+twice the time measured here.
 
 The longest decks are `adc_wake` at each corner, 288 to 290 s of wall time each in the 29da5eb run, and the
 five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. Run again in one
