@@ -425,6 +425,40 @@ Reservoir plates over the accepted input range
    plate switches: MRN's source below vss at CM 0.2 V, MTP's drain on the top plate at ss_cold, MTN's gate
    to drain and the ``sp`` clear MCP's drain to source (2.05 V at tt).
 
+Clock and logic nets past the rails
+   ``comparator_stress`` also prints how far the comparator's clock and logic nets go above its vdda or
+   below its vss (``clock_excursion_mv``, rows ``comparator_clock_excursion`` and the same at 0 C and
+   1.98 V). Every net under the comparator counts except the supplies, the inputs, the reservoir plates,
+   the pair sources and the FIA outputs. The extraction names the inner nets by their flattened schematic
+   paths, such as ``xfia_top``, and ``scripts/stress.py`` takes these for the plain names and says so in its
+   log. The script also prints one line for each case of the bench with its least gate or drain-source
+   margin, its least junction margin and its clock excursion.
+
+   The table gives these for the cases inside the specification's range, from the schematic at ss_cold
+   (``signoff sim signoff/amesar.toml comparator_stress --corner ss_cold --schematic``) and the extraction
+   at tt (``signoff sim signoff/amesar.toml comparator_stress --corner tt``). Each figure is in millivolts,
+   in the order excursion, gate or drain-source margin, junction margin.
+
+   ====  ==========================  ====================  ====================
+   Case  Input                       Schematic, ss_cold    Extraction, tt
+   ====  ==========================  ====================  ====================
+   1     −1.2 V at CM 0.9 V          174, −146, 53         308, −74, 131
+   2     +1 mV at CM 0.3 V           188, −147, 101        308, −123, 86
+   3     −1 mV at CM 0.3 V           187, −148, 104        308, −123, 86
+   4     +1 mV at CM 0.9 V           185, −195, −1         308, −96, 95
+   5     −1 mV at CM 0.9 V           185, −195, −3         308, −96, 95
+   6     +1.2 V at CM 0.9 V          174, −148, 52         308, −76, 131
+   7     −1.2 V at CM 0.9 V          174, −148, 52         308, −74, 130
+   ====  ==========================  ====================  ====================
+
+   On the extraction the far end of the latch-clock resistor, ``delay``, falls 308 mV below vss just after
+   the clock falls in every case, and ``clkd`` falls 153 mV below vss as each evaluation starts. On the
+   schematic at ss_cold the latch nodes ``xn`` and ``xp`` fall up to 188 mV below vss just after the clock
+   falls, ``delay`` 174 mV and ``clkd`` 33 mV. The accepted-range cases 8 to 15 read at most 189 mV on the
+   schematic and 308 mV on the extraction. At 0 C and 1.98 V the figure is 256 mV on the schematic at ss
+   and 359 mV on the extraction at tt, both at ``delay``. The extraction was not run at ss_cold or ff_hot
+   for these rows.
+
 Supply order
    MAP and MAN have their source on vref. With their n-well on vdda, a reference that rose before vdda
    forward biased that well by 1.17 V and drew 295 µA through the reference's 100 Ω at tt

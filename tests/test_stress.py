@@ -2,6 +2,7 @@
 
 import io
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -210,6 +211,148 @@ class BadInput(unittest.TestCase):
             text = (CASES / "stress_cells.spice").read_text().replace(".ends", "")
             (Path(folder) / "stress_cells.spice").write_text(text)
             self.assertFails("has no .ends", folder=folder)
+
+
+# Quiet values of every node of the clock excursion case, and departures from them by time point, 0.5 ns apart
+QUIET = {"vdda_comp": 1.8, "clk": 0.0, "cref": 1.2, "top_p": 0.9, "top_n": 0.9, "outp": 0.0, "outn": 1.8,
+         "xdut.clkb": 1.8, "xdut.fia_outp": 0.9, "xdut.fia_outn": 0.9, "xdut.xpre.clkd": 0.0, "xdut.xpre.sp": 1.2,
+         "xdut.xpre.sn": 0.4, "xdut.xpre.top": 1.6, "xdut.xpre.bot": 0.2, "xdut.xpre.sharep": 1.2}
+EVENTS = {1: {"xdut.clkb": 1.85},
+          3: {"xdut.xpre.clkd": -0.24, "xdut.xpre.top": 2.3, "xdut.xpre.bot": -0.6},
+          5: {"vdda_comp": 1.9, "outp": 1.93}}
+EXEMPT = ["vref", "inp", "inn", "top", "bot", "sp", "sn", "fia_outp", "fia_outn"]
+CLOCK_FILES = ("stress_clock_deck.sp", "stress_clock_cells.spice")
+
+
+def write_waves(folder, events=EVENTS, quiet=QUIET, drop=()):
+    """Write a wrdata table of seven time points with the given departures from the quiet values."""
+    names = [name for name in quiet if name not in drop]
+    lines = [" ".join(["time"] + [f"v({name})" if "." not in name else name for name in names])]
+    for point in range(7):
+        row = dict(quiet, **events.get(point, {}))
+        lines.append(" ".join([f"{point * 0.5e-9:.6e}"] + [f"{row[name]:.6e}" for name in names]))
+    (Path(folder) / "stress_clock_waves.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_clock(folder, exempt=EXEMPT, extra=("--case-length", "1e-9")):
+    return run(["xdut"], waves="stress_clock_waves.txt", cells="stress_clock_cells.spice", folder=folder,
+               deck="stress_clock_deck.sp", extra=["--excursion", *exempt, "--supply", "vdda_comp", *extra])
+
+
+class ClockExcursion(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        for name in CLOCK_FILES:
+            shutil.copy(CASES / name, self.folder)
+
+    def rename(self, old, new):
+        """Give a net of the pre-amplifier another name in the cell netlist."""
+        path = Path(self.folder) / "stress_clock_cells.spice"
+        text = path.read_text()
+        path.write_text(re.sub(rf"(?<=[ \n]){old}(?=[ \n])", new, text))
+
+    def assertFails(self, expected, **options):
+        code, values, text = run_clock(self.folder, **options)
+        self.assertEqual(code, 1)
+        self.assertEqual(values, {})
+        self.assertIn(expected, text)
+
+    def test_worst_net_and_time(self):
+        # clkd 240 mV under vss wins, while the plates beyond the rails are left out
+        write_waves(self.folder)
+        code, values, text = run_clock(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["clock_excursion_mv"], 240.0, places=6)
+        self.assertIn("6 nets under xdut judged against vdda_comp and 0, 11 left out", text)
+        self.assertIn("clock excursion 240 mV at xdut.xpre.clkd, 0.0015 us", text)
+
+    def test_each_case(self):
+        # outp 1.93 V is 30 mV over the vdda of its own time point, which has risen to 1.9 V
+        write_waves(self.folder)
+        code, _, text = run_clock(self.folder)
+        self.assertEqual(code, 0)
+        lines = [line for line in text.splitlines() if line.startswith("stress: case")]
+        self.assertEqual(len(lines), 3)
+        self.assertTrue(lines[0].startswith("stress: case 1 from 0 us, rating margin "))
+        self.assertTrue(lines[0].endswith("clock excursion 50 mV at xdut.clkb"))
+        self.assertIn("junction margin -300 mV at xdut.xpre.xmb, source junction (xdut.xpre.bot)", lines[1])
+        self.assertTrue(lines[1].endswith("clock excursion 240 mV at xdut.xpre.clkd"))
+        self.assertTrue(lines[2].startswith("stress: case 3 from 0.002 us"))
+        self.assertTrue(lines[2].endswith("clock excursion 30 mV at outp"))
+
+    def test_rating_margin_names_its_nodes(self):
+        # The plate at 2.3 V puts 2.54 V from clkd to the top plate across XMT, against vdda 1.9 V + 0.1 V
+        write_waves(self.folder)
+        _, _, text = run_clock(self.folder)
+        self.assertIn("case 2 from 0.001 us, rating margin -540 mV at xdut.xpre.xmt, gate to source 2.54 V "
+                      "against 2 V (xdut.xpre.clkd to xdut.xpre.top)", text)
+
+    def test_inside_the_rails_reads_zero(self):
+        inside = {name: min(max(value, 0.1), 1.7) for name, value in QUIET.items()}
+        inside["vdda_comp"] = 1.8
+        write_waves(self.folder, events={}, quiet=inside)
+        code, values, text = run_clock(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(values["clock_excursion_mv"], 0.0)
+        self.assertIn("clock excursion -100 mV", text)
+
+    def test_without_the_option(self):
+        write_waves(self.folder)
+        code, values, text = run(["xdut"], waves="stress_clock_waves.txt", cells="stress_clock_cells.spice",
+                                 folder=self.folder, deck="stress_clock_deck.sp", extra=["--supply", "vdda_comp"])
+        self.assertEqual(code, 0)
+        self.assertNotIn("clock_excursion_mv", values)
+        self.assertNotIn("stress: case", text)
+        self.assertIn("rating_margin_mv", values)
+
+    def test_flattened_names(self):
+        # The extraction's flat comparator names the pre-amplifier's plates xpre_top and xpre_bot
+        shutil.copy(CASES / "stress_clock_flat_cells.spice", Path(self.folder) / "stress_clock_cells.spice")
+        flat = {name.replace("xdut.xpre.", "xdut.xpre_"): value for name, value in QUIET.items()}
+        events = {point: {name.replace("xdut.xpre.", "xdut.xpre_"): value for name, value in change.items()}
+                  for point, change in EVENTS.items()}
+        write_waves(self.folder, events=events, quiet=flat)
+        code, values, text = run_clock(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["clock_excursion_mv"], 240.0, places=6)
+        self.assertIn("xdut.xpre_top left out as top, from its flattened name xpre_top", text)
+        self.assertIn("6 nets under xdut judged against vdda_comp and 0, 11 left out", text)
+        self.assertIn("clock excursion 240 mV at xdut.xpre_clkd, 0.0015 us", text)
+
+    def test_generated_names_fail(self):
+        # An extraction that labels only the ports names the inner nets after their positions
+        for number, net in enumerate(("top", "bot", "sp", "sn")):
+            self.rename(net, f"a_{120 + number}_340#")
+        self.rename("outp", "a_200_340#")
+        write_waves(self.folder)
+        self.assertFails("no net named top, bot, sp, sn, outp under xdut", exempt=[*EXEMPT, "outp"])
+
+    def test_unknown_exempt_net(self):
+        write_waves(self.folder)
+        self.assertFails("no net named plate under xdut", exempt=[*EXEMPT, "plate"])
+
+    def test_exempt_net_without_waveform(self):
+        write_waves(self.folder, drop=["xdut.fia_outn"])
+        self.assertFails("no waveform of the left-out nets xdut.fia_outn under xdut")
+
+    def test_judged_net_without_waveform(self):
+        write_waves(self.folder, drop=["xdut.xpre.sharep"])
+        self.assertFails("no waveform of xdut.xpre.sharep under xdut")
+
+    def test_nothing_left_to_judge(self):
+        write_waves(self.folder)
+        self.assertFails("no net left to judge under xdut",
+                         exempt=[*EXEMPT, "clk", "clkb", "clkd", "outp", "outn", "sharep"])
+
+    def test_rail_not_found(self):
+        self.rename("vdda", "vdd")
+        write_waves(self.folder)
+        self.assertFails("no net named vdda under xdut")
+
+    def test_cases_must_fill_the_run(self):
+        write_waves(self.folder)
+        self.assertFails("a run of 0.003 us is no whole number of 0.0008 us cases", extra=["--case-length", "8e-10"])
 
 
 if __name__ == "__main__":
