@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard analog/*.sch)
 NETLISTS := $(patsubst analog/%.sch,build/netlist/%.spice,$(SCHEMATICS)) build/netlist/comparator.spice
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout pex layout-png comp budget sensitivity adc transitions sampler model sndr datasheet corners mc population unit signoff test clean
+.PHONY: all netlist layout pex wire layout-png comp budget sensitivity adc transitions sampler model sndr datasheet corners mc population unit signoff test clean
 
 all: netlist rtl layout build/model/tb_convert.vvp
 
@@ -38,6 +38,10 @@ build/layout/comparator.gds: layout/comparator.tcl
 # Extract the drawn comparator after matching it to its schematic
 pex: layout netlist
 	signoff extract signoff/comparator.toml comparator
+
+# List the extracted wire capacitance of the comparator's clock and timing nets
+wire: pex
+	python3 scripts/net_caps.py build/extracted/comparator.spice
 
 # Render the layout picture kept in the documents
 layout-png: doc/comparator_layout.png

@@ -114,6 +114,7 @@ runs `bash .ci/run`, which checks the tools and calls `make test`.
 | `make sampler` | the sampler bench at tt |
 | `make layout` | draws the comparator in Magic (`layout/comparator.tcl`) into `build/layout/comparator.gds` |
 | `make pex` | matches and extracts the drawn comparator (`signoff extract`) into `build/extracted/` |
+| `make wire` | lists the extracted wire capacitance of the comparator's clock and timing nets (`scripts/net_caps.py`) |
 | `make layout-png` | renders `doc/comparator_layout.png` from the GDS (`layout/render.py`) |
 | `make mc` | 30 mismatch samples of `comparator_offset` and `adc_dc` at tt, summarised in `doc/mc.rst` (outside CI) |
 | `make population` | 20 mismatch samples of `comparator_offset` and `adc_transitions` at ss_cold, tt and ff_hot, every sample listed in `doc/mc.rst` beside the `make mc` run (outside CI, about 40 minutes on 6 cores) |
