@@ -100,7 +100,7 @@ C {lab_pin.sym} 420 -270 0 0 {name=l1007 lab=sp}
 C {lab_pin.sym} 420 -240 0 0 {name=l1008 lab=vdda}
 T {Matched to MPP} 460 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -480 0 0 {name=MTP
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -117,9 +117,9 @@ C {lab_pin.sym} 220 -450 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 180 -480 0 1 {name=l18 lab=clkb}
 C {lab_pin.sym} 220 -510 0 0 {name=l19 lab=top}
 C {lab_pin.sym} 220 -480 0 0 {name=l20 lab=vdda}
-T {Tail switch, HVT since it blocks vdda in power-down} 260 -440 0 0 0.2 0.2 {}
+T {Tail switch, HVT since it blocks vdda in power-down. 1 um halves its gate charge on fia_clkb} 260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MTN
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -136,9 +136,9 @@ C {lab_pin.sym} 220 210 0 0 {name=l21 lab=sn}
 C {lab_pin.sym} 180 240 0 1 {name=l22 lab=clkd}
 C {lab_pin.sym} 220 270 0 0 {name=l23 lab=bot}
 C {lab_pin.sym} 220 240 0 0 {name=l24 lab=vss}
-T {Tail switch, drops about 20 mV} 260 280 0 0 0.2 0.2 {}
+T {Tail switch, 1 um like MTP} 260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -480 0 0 {name=MRP
-W=3
+W=1
 L=0.15
 nf=1
 mult=1
@@ -155,9 +155,10 @@ C {lab_pin.sym} 820 -450 0 0 {name=l1009 lab=top}
 C {lab_pin.sym} 780 -480 0 1 {name=l1010 lab=clkd}
 C {lab_pin.sym} 820 -510 0 0 {name=l1011 lab=vdda}
 C {lab_pin.sym} 820 -480 0 0 {name=l1012 lab=vdda}
-T {Recharge, 3 um so that sp fills from vdda in the gap before clkd rises} 860 -440 0 0 0.2 0.2 {}
+T {Recharge, 1 um. It still fills sp from vdda in the gap before clkd rises, and the stress bench
+reads no worse at ss_cold or ff_hot than with 3 um, which only loaded clkd} 860 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MRN
-W=1
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -174,7 +175,7 @@ C {lab_pin.sym} 820 210 0 0 {name=l29 lab=bot}
 C {lab_pin.sym} 780 240 0 1 {name=l30 lab=clkb}
 C {lab_pin.sym} 820 270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 820 240 0 0 {name=l32 lab=vss}
-T {Recharge} 860 280 0 0 0.2 0.2 {}
+T {Recharge, 0.6 um} 860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -240 0 0 {name=MOP
 W=0.42
 L=0.15
@@ -252,7 +253,7 @@ C {lab_pin.sym} 1220 510 0 0 {name=l1027 lab=vss}
 C {lab_pin.sym} 1220 480 0 0 {name=l1028 lab=vss}
 T {Clears sn} 1260 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -240 0 0 {name=MIP2
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -271,7 +272,7 @@ C {lab_pin.sym} 2020 -270 0 0 {name=l59 lab=vdda}
 C {lab_pin.sym} 2020 -240 0 0 {name=l60 lab=vdda}
 T {Closes the NMOS tail one gate after MRN opens} 2060 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MIN2
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -288,16 +289,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l61 lab=clkd}
 C {lab_pin.sym} 1980 0 0 1 {name=l62 lab=clkb}
 C {lab_pin.sym} 2020 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l64 lab=vss}
-T {Clock inverter} 2060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=COP model=cap_mim_m3_1 W=3 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 210 0 0 {name=l81 lab=outp}
-C {lab_pin.sym} 1600 270 0 0 {name=l82 lab=vss}
-T {Output load, about 13 fF. With the 18 fF of drawn wiring on each output the total is near 30 fF,
-which sets how far the plates settling moves the output CM. 3 x 3 um gave FIA gain 3.8 drawn at ss_cold} 1660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 480 0 0 {name=CON model=cap_mim_m3_1 W=3 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 450 0 0 {name=l83 lab=outn}
-C {lab_pin.sym} 1600 510 0 0 {name=l84 lab=vss}
-T {Output load} 1660 520 0 0 0.2 0.2 {}
+T {Clock inverter, sized down with the clkd load} 2060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CRES model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -150 0 0 {name=l85 lab=top}
 C {lab_pin.sym} 800 -90 0 0 {name=l86 lab=bot}
@@ -418,7 +410,9 @@ C {lab_pin.sym} 3620 480 0 0 {name=l1052 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -240 0 0 {name=CSP model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -270 0 0 {name=l1062 lab=sharep}
 C {lab_pin.sym} 4000 -210 0 0 {name=l1063 lab=vss}
-T {Share capacitor, 64 fF. With the 20 fF load and the junctions the outputs start at about 0.9 V} 4060 -200 0 0 0.2 0.2 {}
+T {Share capacitor, about 77 fF. The outputs carry no MIM load, only the pair's drains, the latch
+gates and 14 fF of drawn wire. At 4.6 um the drawn FIA output CM at the latch clock fell to 0.70 V
+at ss_cold and CM 0.9 V, and the latch took 27 ns to decide} 4060 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CSN model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l1065 lab=sharen}
 C {lab_pin.sym} 4000 30 0 0 {name=l1066 lab=vss}

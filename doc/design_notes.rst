@@ -375,6 +375,147 @@ Latch-clock delay without MIM loads
    Total                                                       992 fJ     358 fJ
    ==========================================================  =========  =========
 
+Energy of the FIA outputs and clock devices
+   The FIA's noise leaves less room than its gain. On the schematic the ``comparator_noise`` estimate read
+   248, 321 and 253 µV at tt, ss_cold and ff_hot, against a schematic target of 330 µV that leaves room for
+   the drawing under the 400 µV row. The FIA's integrated noise falls with the charge that the pair draws from
+   the reservoir, and its gain rises with that charge over the output capacitance, since the pair's current
+   both integrates on the outputs and drains the reservoir. Scaling the reservoir with the outputs therefore
+   keeps the gain but raises the noise as the square root of the lost charge, while taking capacitance off the
+   outputs alone raises the gain and saves the charge that vref puts on them every decision. The FIA input
+   pair and the StrongARM input pair were not changed, since they set the offset and its change over CM.
+
+   The table gives the steps in order, each on the schematic of the step before it unless it was dropped.
+   Energy is from ``signoff sim signoff/analysis/comparator.toml comparator_budget --corner tt --schematic``
+   in fJ per decision. The decision time at ss_cold and the least FIA gain (Gain), which is at CM 0.3 V at
+   ss_cold in every row, are from ``signoff sim signoff/amesar.toml comparator --corner tt,ss_cold,ff_hot
+   --schematic -j 3``, which also runs the hot low-supply crossings. Noise is the worst over CM at tt, ss_cold
+   and ff_hot from ``signoff sim signoff/amesar.toml comparator_noise --corner tt,ss_cold,ff_hot --schematic
+   -j 3``. Every row had no wrong decision, a decision ratio of at most 1.24 and a least gain of at least 7.0
+   at the hot low-supply crossings.
+
+   ====  ========================================  =====  ======  ======  =========  =======  =========  ====  =====  =============  ========  =====  ====
+   Step  Change                                    Clock  Timing  Quench  Reservoir  Outputs  StrongARM  SR    Total  Noise (µV)     Decision  Gain   Kept
+   ====  ========================================  =====  ======  ======  =========  =======  =========  ====  =====  =============  ========  =====  ====
+   0     Before                                    55.8   54.4    38.3    66.1       49.2     39.0       56.3  359.1  248, 321, 253  6.64 ns   4.74
+   A     CRES 6.6 µm, COP and CON 2 × 2 µm,        55.6   54.2    38.2    53.7       39.1     39.0       56.1  335.9  276, 355, 285  6.73 ns   4.80   no
+         CSP and CSN 5.6 µm
+   B     A with CRES 5.5 µm                        55.7   54.4    38.1    45.6       39.7     39.3       56.2  329.0  not run        6.83 ns   3.79   no
+   C     COP and CON 2 × 2 µm, CSP and CSN 5.6 µm  55.8   54.4    38.3    66.3       39.3     38.8       56.6  349.6  247, 318, 253  6.65 ns   6.08   yes
+   D     MRP 1.5 µm, MIP2 0.6 µm, MIN2 0.42 µm     49.9   54.2    36.5    63.5       41.2     38.5       56.4  340.2  249, 323, 255  6.69 ns   5.73   yes
+   E     Quench NAND 0.5 µm                        49.8   54.5    29.6    63.0       41.3     38.6       52.3  329.1  251, 325, 256  6.75 ns   5.65   yes
+   F     Latch-clock inverter 0.7/0.42 µm          49.8   52.1    29.7    63.1       41.1     38.5       52.3  326.5  251, 325, 256  6.77 ns   5.66   yes
+   G     No COP and CON, CSP and CSN 4.2 µm        50.1   51.7    29.7    63.3       21.7     37.2       52.4  306.1  249, 320, 256  7.40 ns   11.86  yes
+   H     CSP and CSN 4.6 µm, MTP and MTN 1 µm,     46.1   51.7    24.6    56.4       24.1     37.4       52.4  292.6  251, 318, 257  7.09 ns   10.66  yes
+         MRN 0.6 µm
+   I     MRP 1 µm, MIP2 0.5 µm                     44.3   51.8    24.3    55.4       24.0     36.6       51.3  287.7  253, 321, 258  7.14 ns   11.41  yes
+   ====  ========================================  =====  ======  ======  =========  =======  =========  ====  =====  =============  ========  =====  ====
+
+   Step A lost 19 % of the reservoir's charge and raised the noise at ss_cold to 355 µV, and step B lost the
+   gain. The reservoir stays at 8.5 × 8.5 µm. Without the output MIMs each FIA output carries about 11 fF of
+   pair drains and latch gates, and the share capacitors of 4.6 × 4.6 µm keep the FIA output CM at the latch
+   clock at 0.75 V or more at ss_cold (0.79 V before).
+
+   ``comparator_stress`` at ss_cold gave a junction margin of −80.2 mV before, −81.1 mV after step D, −67.1 mV
+   after step H and −60.8 mV after step I, and a rating margin of −273.3, −274.2, −267.0 and −260.7 mV
+   (``signoff sim signoff/amesar.toml comparator_stress --corner ss_cold --schematic``). At ff_hot the same
+   bench read −25.0 and −224.2 mV before and −22.0 and −218.7 mV after step I. Over five mismatch samples at
+   ss_cold the offset change over CM was 0.63, 1.33, 0.33, 1.05 and 0.66 mV before, 0.35, 0.47, 0.47, 1.02 and
+   0.27 mV after step H and 0.23, 0.47, 0.35, 0.82 and 0.25 mV after step I (``signoff sim signoff/amesar.toml
+   comparator_offset --corner ss_cold --samples 5 --schematic -j 3``).
+
+   The drawing of the next section follows this schematic with two changes. On the extraction the share
+   capacitors of 4.6 µm started the FIA outputs at 0.70 V at ss_cold and CM 0.9 V, because each output
+   carries 14 fF of drawn wire, and the latch took 27.35 ns to decide, so CSP and CSN are 6.2 µm again. The
+   latch-clock inverter is split into two halves of 0.42 µm each. The rest of the schematic energy is the
+   reservoir (55 fJ), which the noise holds, the timing chain (52 fJ) and the SR latch with its 6 fF loads
+   (51 fJ).
+
+Comparator floorplan
+   The comparator is drawn anew around its clocks. Two clock rows sit directly under the FIA rows: the clock
+   inverter, the latch-clock NAND, the share-gate buffer, the quench NAND, the ``clkd`` inverter and the
+   FIA's tail, recharge and clear switches. The FIA's three clocks (``clkd``, ``share_gate`` and
+   ``fia_clkb``) leave the clock rows by one short riser each and run on metal4 over the FIA's gate channel,
+   ``clkd`` 1.2 µm from each of the other two, dropping to every gate through a via stack. MAP and MAN stand
+   in the FIA's NMOS row in their own vref wells, so ``clkd`` reaches every FIA gate from one line. The
+   timing resistors stand left of the clock rows with their landings under them, the reservoir right of the
+   tail switches, and each share capacitor beside the FIA rows with its top plate facing its node. Above the
+   FIA sit the StrongARM and the SR latch as before, with the latch-clock inverter split into halves either
+   side of the StrongARM. The common-centroid ABBA pair with dummies, the mirrored StrongARM pairs, the twin
+   output lanes and the vref wells are kept. The cell is 49.9 × 61.0 µm, 3043 µm² (``comparator.area_um2``
+   of ``signoff run signoff/comparator.toml``), against 39 × 84 µm and 3276 µm² before.
+
+   The table gives each clock net's extracted wire (``make wire``, which lists the total capacitance of
+   each net in the capacitance-only extraction, to the supplies and to other nets) and the net with which it
+   shares the most.
+
+   ============  =================  ===================  ============================
+   Net           Before             Redrawn              Largest coupling, redrawn
+   ============  =================  ===================  ============================
+   fia_clkb      28.25 fF           11.62 fF             clkd, 1.75 fF
+   clkd          18.50 fF           10.06 fF             fia_clkb, 1.75 fF
+   share_gate    22.01 fF           6.01 fF              clkd, 1.70 fF
+   latch_clk     11.27 fF           9.92 fF              latn, 0.78 fF
+   Sum of four   80.03 fF           37.61 fF
+   clkb          5.86 fF            5.49 fF              clk, 0.80 fF
+   latch_clk_b   3.72 fF            18.46 fF             delay, 1.83 fF
+   done_n        4.18 fF            12.17 fF             fia_clkb, 1.30 fF
+   ============  =================  ===================  ============================
+
+   The budget of 5 fF on each clock net and 15 fF on the four is not met. Each net's gates lie in both rows
+   of a pair, so the net needs a lane in both gate channels and a riser across both rows, and its eight
+   gates and drains alone carry 2 to 3 fF of poly, contacts and stubs. The NAND's output and ``done_n``
+   carry more than before, since they now cross the FIA rows outside the share capacitors. The MIM
+   capacitors stand beside the rows, not over them. Each row carries metal3 risers, and a capacitor's top
+   plate must keep 1.34 µm from any metal3 of another net (capm.11 of the kit's rules), so no row is free
+   of them under a capacitor's area.
+
+   On the extraction at tt the energy per decision fell from 992 to 826 fJ (``make budget``, that is
+   ``signoff sim signoff/analysis/comparator.toml comparator_budget --corner tt``, and the same with
+   ``--schematic``). The drawing still adds 535 fJ to the schematic's 291 fJ, spread over every part.
+
+   ==========================================================  =========  =========
+   Part, redrawn                                               Extracted  Schematic
+   ==========================================================  =========  =========
+   Clock inverter and FIA clock (clkb, clkd)                   124 fJ     39 fJ
+   Timing (tap, delay, delay_b, share gate, latch clock)       226 fJ     60 fJ
+   Quench (fia_clkb)                                           65 fJ      25 fJ
+   Reservoir recharge (top, bot, pair sources)                 104 fJ     51 fJ
+   FIA outputs and share capacitors                            55 fJ      25 fJ
+   StrongARM                                                   99 fJ      38 fJ
+   SR latch, output buffers and done_n                         154 fJ     52 fJ
+   Total                                                       826 fJ     291 fJ
+   ==========================================================  =========  =========
+
+   The failures met on the way, each from ``signoff sim signoff/amesar.toml comparator --corner
+   tt,ss_cold,ff_hot`` on the extraction unless named:
+
+   - On the old drawing ``delay`` fell 308 mV below vss at tt and 390 mV at ff_hot at every clock fall
+     (``comparator_stress``), pulled by the lanes beside it and kicked through the NOR's gate-drain overlap
+     as the NOR's output fell, with 0.9 MΩ to recover through. The first redraw, still with the NOR, brought
+     this to 43, 16 and 74 mV at tt, ss_cold and ff_hot. ``delay`` now drives one inverter, and a NAND of
+     ``clk`` and ``delay_b`` makes the inverted latch clock, so ``delay`` stays within 8 mV of the rails.
+   - The NAND's output rose to the StrongARM across the strap of the old output capacitor COP and put
+     0.32 fF on ``fia_outp`` alone. At a riser 11 µm left of the centre, with COP gone, it still put 0.15 fF
+     more on ``fia_outp`` than on ``fia_outn``. Both kicked the outputs apart as the latch fired, and the
+     comparator decided wrongly at ±1 mV. The riser now passes outside the share capacitors, 22.3 µm left.
+   - The latch-clock inverter drawn on one side of the StrongARM put 0.27 fF more on ``latn`` than on
+     ``latp``, and the latch decided against 10 mV at its input. Equalising that one capacitance in a copy of
+     the extracted netlist made the decision right, and the inverter is now split into mirrored halves.
+   - An inverter on ``delay`` with a 1 µm long PMOS, to switch late as the NOR did, fired the latch 17 ns
+     after the clock at tt and drew crowbar current at ff_hot. It is a 0.42/0.15 µm PMOS again, and the delay
+     resistor is 80.6 µm instead of 92.6 µm, which moved the decision at ss_cold from 19.62 to 18.36 ns.
+   - The share capacitors of 4.6 µm from the schematic steps above (see the first paragraph).
+   - With a faster share-gate edge, on 6 fF of wire instead of 22 fF, the offset change over CM at ss_cold
+     read 1.05, 3.26, 1.27, 3.65 and 0.47 mV on the five samples (``signoff sim signoff/amesar.toml
+     comparator_offset --corner ss_cold --samples 5``). The share gate's pull-down is now 0.42/0.45 µm, which
+     slows the end of the share pulse as the long lane did.
+
+   ``make population`` on the redrawn comparator (``doc/mc.rst``) reads an offset change over CM above 1 mV
+   in 1 of 20 samples at ss_cold (sample 9, 1.15 mV), against 5 of 20 and up to 5.04 mV on the old drawing.
+   At tt the largest change is 0.90 mV and at ff_hot 0.47 mV, against 2 and 1 of 20 above 1 mV before. Every
+   one of the 60 samples steps by 1 across codes 256, 496, 512, 528 and 768, as before.
+
 Reservoir plates over the accepted input range
    An input CM of 0.8 to 1.0 V with pins anywhere from 0 V to vdda puts the comparator at CM 0.2 to 1.0 V
    and at inputs on the rails, and ``comparator_stress`` now covers these cases. On the schematic the top
@@ -434,30 +575,33 @@ Clock and logic nets past the rails
    log. The script also prints one line for each case of the bench with its least gate or drain-source
    margin, its least junction margin and its clock excursion.
 
-   The table gives these for the cases inside the specification's range, from the schematic at ss_cold
-   (``signoff sim signoff/amesar.toml comparator_stress --corner ss_cold --schematic``) and the extraction
-   at tt (``signoff sim signoff/amesar.toml comparator_stress --corner tt``). Each figure is in millivolts,
-   in the order excursion, gate or drain-source margin, junction margin.
+   On the redrawn comparator (``signoff sim signoff/amesar.toml comparator_stress --corner tt,ss_cold,ff_hot``,
+   which also runs the crossings at 0 C and 1.98 V) the figure reads 151.6 mV at tt, 138.8 mV at ss_cold and
+   161.3 mV at ff_hot, and 169.0, 152.8 and 175.9 mV at 0 C and 1.98 V. The worst nets are the share
+   switches' middle nodes ``midp`` and ``midn``, the StrongARM's ``xn`` and ``xp`` and the SR latch's
+   inverted latch nodes, not the clocks. Over all cases ``clkd`` stays within 93 mV of the rails (ss_cold),
+   ``fia_clkb`` within 71 mV, ``share_gate`` within 75 mV and the timing nets within 29 mV. The old drawing
+   read 308.2, 240.5 and 389.8 mV, at ``delay`` at tt and ff_hot and at ``clkd`` at ss_cold.
 
-   ====  ==========================  ====================  ====================
-   Case  Input                       Schematic, ss_cold    Extraction, tt
-   ====  ==========================  ====================  ====================
-   1     −1.2 V at CM 0.9 V          174, −146, 53         308, −74, 131
-   2     +1 mV at CM 0.3 V           188, −147, 101        308, −123, 86
-   3     −1 mV at CM 0.3 V           187, −148, 104        308, −123, 86
-   4     +1 mV at CM 0.9 V           185, −195, −1         308, −96, 95
-   5     −1 mV at CM 0.9 V           185, −195, −3         308, −96, 95
-   6     +1.2 V at CM 0.9 V          174, −148, 52         308, −76, 131
-   7     −1.2 V at CM 0.9 V          174, −148, 52         308, −74, 130
-   ====  ==========================  ====================  ====================
+   The table gives the figures of the cases inside the specification's range on the redrawn comparator,
+   each in millivolts in the order excursion, gate or drain-source margin, junction margin.
 
-   On the extraction the far end of the latch-clock resistor, ``delay``, falls 308 mV below vss just after
-   the clock falls in every case, and ``clkd`` falls 153 mV below vss as each evaluation starts. On the
-   schematic at ss_cold the latch nodes ``xn`` and ``xp`` fall up to 188 mV below vss just after the clock
-   falls, ``delay`` 174 mV and ``clkd`` 33 mV. The accepted-range cases 8 to 15 read at most 189 mV on the
-   schematic and 308 mV on the extraction. At 0 C and 1.98 V the figure is 256 mV on the schematic at ss
-   and 359 mV on the extraction at tt, both at ``delay``. The extraction was not run at ss_cold or ff_hot
-   for these rows.
+   ====  ==========================  ====================  ====================  ====================
+   Case  Input                       tt                    ss_cold               ff_hot
+   ====  ==========================  ====================  ====================  ====================
+   1     −1.2 V at CM 0.9 V          136, −82, 41          130, −138, 48         154, 3, 59
+   2     +1 mV at CM 0.3 V           143, −110, 38         133, −123, 48         124, −121, 59
+   3     −1 mV at CM 0.3 V           144, −109, 38         134, −123, 48         125, −121, 60
+   4     +1 mV at CM 0.9 V           138, −43, 40          135, −106, 48         124, −27, 60
+   5     −1 mV at CM 0.9 V           139, −43, 38          134, −106, 47         125, −27, 60
+   6     +1.2 V at CM 0.9 V          137, −81, 41          132, −137, 48         154, 5, 59
+   7     −1.2 V at CM 0.9 V          136, −82, 40          131, −138, 48         154, 4, 60
+   ====  ==========================  ====================  ====================  ====================
+
+   Inside the specification's range the junction margin is met at every corner. The gate margin misses by
+   up to 138 mV, at MTP (``fia_clkb`` to the top plate) at full scale and at MTN (``clkd`` to ``sn`` or to
+   the bottom plate) at CM 0.3 V, and at ff_hot at CM 0.9 V at the SR latch's inverters. The accepted-range
+   cases 8 to 15 read junction margins down to −7.3 mV at ff_hot and gate margins down to −200.7 mV.
 
 Supply order
    MAP and MAN have their source on vref. With their n-well on vdda, a reference that rose before vdda

@@ -351,14 +351,22 @@ capacitances, and ``comparator_offset`` with ``adc_transitions`` at 20 mismatch 
        −0.24 V at every evaluation at ss_cold, so the gate margin misses inside the specification's own
        input range too.
      - erodes margin
-     - Not built yet.
-     - Pending as ``review-clock-lanes``.
+     - The comparator redrawn with its clock rows under the FIA rows and the FIA's clocks on metal4, no clock
+       lane beside an opposite-phase clock without a shield, the latch-clock driver split either side of
+       the StrongARM, and the delay node driving one inverter. ``clkd`` carries 10.1 fF and stays within
+       93 mV of the rails. The clock excursion still reaches 139 to 161 mV, at the share switches' middle
+       nodes and the StrongARM's inner nodes.
+     - ``comparator_clock_excursion`` and its row at 0 C and 1.98 V, the per-case figures in the design
+       notes (Clock and logic nets past the rails), ``make wire``. Both rows and ``review-clock-lanes`` are
+       pending.
    * - R26
      - The drawing triples the energy per decision (993 fJ extracted against 358 fJ on the schematic),
        mostly in clock lanes some 60 µm long.
      - erodes margin
-     - Not built yet.
-     - Pending as ``comparator-energy``.
+     - The redrawn floorplan and a schematic without output MIMs and with smaller clock devices: 826 fJ
+       extracted against 291 fJ on the schematic at tt.
+     - ``comparator_energy`` on the extraction, ``make budget`` with the table by part in the design notes
+       (Comparator floorplan). Pending as ``comparator-energy``.
    * - R27
      - The offset and transition rows passed on their five fixed samples only. With 20 samples at ss_cold
        the offset change over CM reached 3.30 mV, and 7 of 20 samples stepped two codes across code 512.
@@ -407,8 +415,10 @@ conversion sequence, the DAC weights, the 12-bit mode and the budgets.
    * - P4
      - At 5 fF a clock net the clock wiring alone nearly fills the clock budget of 60 fJ.
      - erodes margin
-     - Not built yet.
-     - Pending as ``comparator-energy``.
+     - The four clock nets went from 80.0 to 37.6 fF of extracted wire, against 5 fF each and 15 fF in all,
+       because each net still needs lanes in both gate channels of a row pair and a riser across both.
+     - ``make wire`` and the clock-net table in the design notes (Comparator floorplan). Pending as
+       ``review-clock-lanes``.
    * - P5
      - Ten switched weights a side need ten control bits, while the plan listed nine.
      - cosmetic

@@ -9,10 +9,10 @@ set size {
     MNN     {nfet_01v8_lvt 3.5 0.5}
     MPP     {pfet_01v8 3 0.5}
     MPN     {pfet_01v8 3 0.5}
-    MTP     {pfet_01v8_hvt 2 0.15}
-    MTN     {nfet_01v8 2 0.15}
-    MRP     {pfet_01v8_hvt 3 0.15}
-    MRN     {nfet_01v8 1 0.15}
+    MTP     {pfet_01v8_hvt 1 0.15}
+    MTN     {nfet_01v8 1 0.15}
+    MRP     {pfet_01v8_hvt 1 0.15}
+    MRN     {nfet_01v8 0.6 0.15}
     MOP     {nfet_01v8 0.42 0.15}
     MON     {nfet_01v8 0.42 0.15}
     MCP     {nfet_01v8 0.42 0.15}
@@ -23,8 +23,8 @@ set size {
     MSP2    {nfet_01v8_lvt 1 0.15}
     MSN1    {nfet_01v8_lvt 1 0.15}
     MSN2    {nfet_01v8_lvt 1 0.15}
-    MIP2    {pfet_01v8_hvt 1 0.15}
-    MIN2    {nfet_01v8 0.5 0.15}
+    MIP2    {pfet_01v8_hvt 0.5 0.15}
+    MIN2    {nfet_01v8 0.42 0.15}
     XMT     {nfet_01v8 2 0.15}
     XM1     {nfet_01v8_lvt 2 0.15}
     XM2     {nfet_01v8_lvt 2 0.15}
@@ -42,59 +42,72 @@ set size {
     CLKN    {nfet_01v8 0.42 0.15}
     SHAREP  {pfet_01v8_hvt 0.42 0.15}
     SHAREN  {nfet_01v8 0.42 0.15}
-    NORP    {pfet_01v8_hvt 0.42 0.15}
-    NORN    {nfet_01v8 0.42 0.15}
-    LCLKP   {pfet_01v8_hvt 1 0.15}
-    LCLKN   {nfet_01v8 0.5 0.15}
-    QUENCHP {pfet_01v8_hvt 1 0.15}
-    QUENCHN {nfet_01v8 1 0.15}
-}
-
-# Poly resistors of the clock timing: snake segments, segment length, and the centre x. Both ends of an
-# even snake lie at its bottom edge, which faces the clock rows.
-set resistors {
-    xrtap   {4 7 -5.555}
-    xrdelay {12 7.5 2.605}
-}
-
-# MIM capacitors: size (a square's side, or width and length), centre of the top plate, and whether the
-# cell is mirrored.
-# The generator puts the top plate 0.73 um left of the cell origin and its own metal3 tab on the right,
-# so the mirrored cells face the tab away from their neighbours.
-set mims {
-    CSP     {6.2 -13.6 -8.9 h}
-    COP     {{3 2} -8.9 -3.1 h}
-    CRES    {8.5 0 -4.6 h}
-    CON     {{3 2} 8.9 -3.1 0}
-    CSN     {6.2 13.6 -8.9 0}
+    SHAREGN {nfet_01v8 0.42 0.45}
+    NANDP   {pfet_01v8_hvt 0.42 0.15}
+    NANDN   {nfet_01v8 0.42 0.15}
+    LCLKP   {pfet_01v8_hvt 0.42 0.15}
+    LCLKN   {nfet_01v8 0.42 0.15}
+    QUENCHP {pfet_01v8_hvt 0.5 0.15}
+    QUENCHN {nfet_01v8 0.5 0.15}
 }
 
 # Rows from the bottom: type, rail net, tallest device, gate lanes, source and drain lanes.
-# Lane 0 lies next to the devices, nets named together share a lane, and an empty entry leaves a lane
-# free. A shield lane is tied to the rail.
+# Lane 0 lies next to the devices, nets named together share a lane, and a shield lane is tied to the
+# rail. The clock rows sit under the FIA rows so that their drivers reach the FIA gates in one short
+# riser, and no clock lane runs beside its complement or an opposite-phase clock without a shield.
 set rows {
-    fia_n   {n vss 2 {inp inn shield fia_clkb clkd share_gate} {{sn sp clkd} {shield bot} {fia_outp sharep sharen} fia_outn shield}}
-    fia_p   {p vdda 2 {inp inn shield clkd fia_clkb} {{sp clkd} {shield top} {fia_outp sharep sharen} fia_outn shield vref}}
-    arm_n   {n vss 2 {{fia_outp fia_outn} shield {} latp latn {} shield latch_clk} {{xn xp} tail {latn latp}}}
-    arm_p   {p vdda 1 {latch_clk shield {} latp latn {} shield} {{xn xp} {latn latp}}}
+    clock_n {n vss 2 {{tap share_b delay delay_b clk} {done_n clkd} shield fia_clkb} {{share_b share_gate delay_b clkb fia_clkb clkd} {latch_clk_b sn} bot sp}}
+    clock_p {p vdda 2 {{tap share_b delay delay_b clk} clkd shield fia_clkb {} done_n} {{share_b share_gate delay_b latch_clk_b clkb fia_clkb clkd} top sp}}
+    fia_n   {n vss 2 {inp inn {clkd share_gate fia_clkb}} {sn shield {fia_outp sharep sharen} fia_outn shield vref}}
+    fia_p   {p vdda 1.5 {inp inn} {sp shield fia_outp fia_outn shield}}
+    arm_n   {n vss 2 {{fia_outp fia_outn} shield {} latp latn {} shield {latch_clk_b latch_clk}} {{xn xp} {tail latch_clk} {latn latp}}}
+    arm_p   {p vdda 1 {latch_clk shield {} latp latn {} shield latch_clk_b} {{xn xp} {latn latp latch_clk}}}
     sr_n    {n vss 0.42 {{latn_inv latp_inv} {latn qb latp} q {set_n reset_n}} {{latn_inv set_n q done_n qb reset_n latp_inv} {nq nqb}}}
-    sr_p    {p vdda 0.42 {{latn_inv latp_inv} {latn qb latp} q {set_n reset_n}} {{latn_inv set_n q done_n qb reset_n latp_inv}}}
-    clock_n {n vss 1 {clk {tap share_b delay done_n latch_en latch_clk_b} clkb} {{clkb share_b latch_clk} {latch_en latch_clk_b} share_gate fia_clkb}}
-    clock_p {p vdda 1 {clk {tap share_b delay done_n latch_en latch_clk_b} clkb} {{clkb share_b latch_clk} {latch_en latch_clk_b} share_gate fia_clkb}}
+    sr_p    {p vdda 0.42 {{latn_inv latp_inv} {latn qb latp} q {set_n reset_n}} {{latn_inv set_n q qb reset_n latp_inv} done_n}}
 }
 
-# Shield spans and the places where each row ties its shields to the rail. A trim (x, bottom and top
-# above the row's base) is a short rail strap that gives the inner output columns of the ABBA pair the
-# same rail coupling as the outer ones get from the dummies.
+# Shield spans (left and right) in each channel and the places where each row ties its shields to its
+# rail. A trim (x, bottom and top above the row's base) is a short rail strap that gives the inner output
+# columns of the ABBA pair the same rail coupling as the outer ones get from the dummies.
 set shields {
-    fia_n {g 4.6 s 6.8 ties {-4.345 4.345} trim {0 1.3 4.56}}
-    fia_p {g 4.6 s 6.8 ties {-4.345 4.345} trim {0 1.1 4.56}}
-    arm_n {g 4.8 ties {-3.4 3.4}}
-    arm_p {g 4.8 ties {0}}
+    clock_n {g {3.1 6.0} ties {3.5}}
+    clock_p {g {3.1 6.0} ties {3.5}}
+    fia_n {s {-6.8 6.8} ties {-4.345 4.345} trim {0 1.3 4.56}}
+    fia_p {s {-6.8 6.8} ties {-4.345 4.345} trim {0 1.1 4.06}}
+    arm_n {g {-4.8 4.8} ties {-3.4 3.4}}
+    arm_p {g {-4.8 4.8} ties {0}}
 }
 
 # Devices: row, instance, size, share of the width, centre x, then gate, left and right nets
 set devices {
+    clock_n xshare_b_n    SHAREN 1 -8.7 tap vss share_b
+    clock_n xshare_n      SHAREGN 1 -7.3 share_b vss share_gate
+    clock_n xdelay_b_n    NANDN 1 -5.6 delay vss delay_b
+    clock_n xlatch_clk_b_n1 NANDN 1 -4.2 delay_b latch_clk_b nand_mid
+    clock_n xlatch_clk_b_n2 NANDN 1 -2.8 clk nand_mid vss
+    clock_n xclk_n        CLKN 1 -1.4 clk clkb vss
+    clock_n xquench_n1    QUENCHN 1 0 clk fia_clkb quench
+    clock_n xquench_n2    QUENCHN 1 1.4 done_n quench vss
+    clock_n MIN2  MIN2 1 2.8 fia_clkb vss clkd
+    clock_n MCN   MCN 1 4.2 fia_clkb vss sn
+    clock_n MTN   MTN 1 5.6 clkd sn bot
+    clock_n MRN   MRN 1 7.0 fia_clkb bot vss
+    clock_n MCP   MCP 1 8.4 fia_clkb vss sp
+
+    clock_p xshare_b_p    SHAREP 1 -8.7 tap vdda share_b
+    clock_p xshare_p      SHAREP 1 -7.3 share_b vdda share_gate
+    clock_p xdelay_b_p    NANDP 1 -5.6 delay vdda delay_b
+    clock_p xlatch_clk_b_p2 NANDP 1 -4.2 delay_b vdda latch_clk_b
+    clock_p xlatch_clk_b_p1 NANDP 1 -2.8 clk latch_clk_b vdda
+    clock_p xclk_p        CLKP 1 -1.4 clk clkb vdda
+    clock_p xquench_p1    QUENCHP 1 0 clk fia_clkb vdda
+    clock_p xquench_p2    QUENCHP 1 1.4 done_n vdda fia_clkb
+    clock_p MIP2  MIP2 1 2.8 fia_clkb vdda clkd
+    clock_p MRPa  MRP 2 4.2 clkd vdda top
+    clock_p MRPb  MRP 2 5.6 clkd top vdda
+    clock_p MTP   MTP 1 7.0 fia_clkb top sp
+
+    fia_n MAP   MAP 1 -9.4 clkd vref sharep
     fia_n MSP2  MSP2 1 -7.8 share_gate sharep midp
     fia_n MSP1  MSP1 1 -6.5 clkd midp fia_outp
     fia_n MOP   MOP 1 -5.2 fia_clkb vss fia_outp
@@ -107,37 +120,31 @@ set devices {
     fia_n MON   MON 1 5.2 fia_clkb fia_outn vss
     fia_n MSN1  MSN1 1 6.5 clkd fia_outn midn
     fia_n MSN2  MSN2 1 7.8 share_gate midn sharen
-    fia_n MCN   MCN 1 10.8 fia_clkb sn vss
-    fia_n MTN   MTN 1 12.1 clkd sn bot
-    fia_n MRN   MRN 1 13.4 fia_clkb bot vss
-    fia_n MCP   MCP 1 14.7 fia_clkb vss sp
-    fia_n MIN2  MIN2 1 16.0 fia_clkb vss clkd
+    fia_n MAN   MAN 1 9.4 clkd sharen vref
 
-    fia_p MAP   MAP 1 -7.8 clkd sharep vref
     fia_p DP1   MPP 2 -3.95 vdda vdda vdda
     fia_p MPPa  MPP 2 -2.37 inp fia_outn sp
     fia_p MPNa  MPN 2 -0.79 inn sp fia_outp
     fia_p MPNb  MPN 2 0.79 inn fia_outp sp
     fia_p MPPb  MPP 2 2.37 inp sp fia_outn
     fia_p DP2   MPP 2 3.95 vdda vdda vdda
-    fia_p MAN   MAN 1 7.8 clkd vref sharen
-    fia_p MTP   MTP 1 10.8 fia_clkb sp top
-    fia_p MRPa  MRP 2 12.1 clkd top vdda
-    fia_p MRPb  MRP 2 13.4 clkd vdda top
-    fia_p MIP2  MIP2 1 16.0 fia_clkb vdda clkd
 
+    arm_n xlatch_clk_n1 LCLKN 1 -7.8 latch_clk_b vss latch_clk
     arm_n XM3   XM3 1 -2.6 latp latn xn
     arm_n XM1   XM1 1 -1.3 fia_outp xn tail
     arm_n XMT   XMT 1 0 latch_clk tail vss
     arm_n XM2   XM2 1 1.3 fia_outn tail xp
     arm_n XM4   XM4 1 2.6 latn xp latp
+    arm_n xlatch_clk_n2 LCLKN 1 7.8 latch_clk_b latch_clk vss
 
+    arm_p xlatch_clk_p1 LCLKP 1 -7.8 latch_clk_b vdda latch_clk
     arm_p XM9   XM9 1 -3.9 latch_clk vdda xn
     arm_p XM7   XM7 1 -2.6 latch_clk vdda latn
     arm_p XM5   XM5 1 -1.3 latp latn vdda
     arm_p XM6   XM6 1 1.3 latn vdda latp
     arm_p XM8   XM8 1 2.6 latch_clk latp vdda
     arm_p XM10  XM10 1 3.9 latch_clk xp vdda
+    arm_p xlatch_clk_p2 LCLKP 1 7.8 latch_clk_b latch_clk vdda
 
     sr_n XM24   LOGICN 1 -7.8 latn latn_inv vss
     sr_n XM26   LOGICN 1 -6.0 latn_inv set_n vss
@@ -160,51 +167,39 @@ set devices {
     sr_p XM15   LOGICP 1 3.9 reset_n vdda qb
     sr_p XM29   LOGICP 1 6.0 latp_inv vdda reset_n
     sr_p XM27   LOGICP 1 7.8 latp vdda latp_inv
-
-    clock_n xclk_n        CLKN 1 -7.4 clk vss clkb
-    clock_n xshare_b_n    SHAREN 1 -6.1 tap vss share_b
-    clock_n xshare_n      SHAREN 1 -4.8 share_b vss share_gate
-    clock_n xlatch_en_n1  NORN 1 -3.2 clkb vss latch_en
-    clock_n xlatch_en_n2  NORN 1 -1.9 delay latch_en vss
-    clock_n xquench_n1    QUENCHN 1 1.0 clk fia_clkb quench
-    clock_n xquench_n2    QUENCHN 1 2.3 done_n quench vss
-    clock_n xlatch_clk_b_n SHAREN 1 3.6 latch_en vss latch_clk_b
-    clock_n xlatch_clk_n  LCLKN 1 4.9 latch_clk_b vss latch_clk
-
-    clock_p xclk_p        CLKP 1 -7.4 clk vdda clkb
-    clock_p xshare_b_p    SHAREP 1 -6.1 tap vdda share_b
-    clock_p xshare_p      SHAREP 1 -4.8 share_b vdda share_gate
-    clock_p xlatch_en_p1  NORP 1 -3.2 clkb vdda latch_en_mid
-    clock_p xlatch_en_p2  NORP 1 -1.9 delay latch_en_mid latch_en
-    clock_p xquench_p1    QUENCHP 1 1.0 clk vdda fia_clkb
-    clock_p xquench_p2    QUENCHP 1 2.3 done_n fia_clkb vdda
-    clock_p xlatch_clk_b_p SHAREP 1 3.6 latch_en vdda latch_clk_b
-    clock_p xlatch_clk_p  LCLKP 1 4.9 latch_clk_b vdda latch_clk
 }
 
 # PMOS in their own n-well, tied through a tap on their source column: row, instance, well net.
-# MAP and MAN have their source on vref, so their well follows vref whichever supply rises first.
+# MAP and MAN have their source on vref, so their well follows vref whichever supply rises first. They
+# sit in the FIA's NMOS row so that clkd reaches every FIA gate from one lane.
 set islands {
-    fia_p MAP vref
-    fia_p MAN vref
+    fia_n MAP vref
+    fia_n MAN vref
 }
 set island_reach 0.8
 set well_spacing 1.3
 
 # Nets joined by a short metal1 strap above their devices instead of a lane
-set straps {fia_n midp fia_n midn sr_p nd clock_n quench clock_p latch_en_mid}
+set straps {fia_n midp fia_n midn sr_p nd clock_n quench clock_n nand_mid}
 
-# Lanes made symmetric about x = 0 out to the core's edge, so that a lane crossing a twin riser also
-# crosses its mirror image
-set core_edge 10.5
+# Lanes made symmetric about x = 0, so that a lane crossing a twin riser also crosses its mirror image
 set symmetric {
-    fia_n.g {fia_clkb clkd share_gate}
     fia_n.s {sn}
-    fia_p.g {clkd fia_clkb}
-    fia_p.s {sp vref}
-    arm_n.g {latch_clk}
+    fia_p.s {sp}
     arm_p.g {latch_clk}
 }
+
+# Lanes run on metal4 instead, at a height below their landing track (above it when negative), and each
+# gate drops to its metal1 stub through a via stack. The FIA's clocks reach gates 19 um apart this way with
+# little capacitance, and clkd lies 1.2 um from the opposite-phase share gate and FIA clock.
+set upper {
+    fia_n.g.clkd 0
+    fia_n.g.share_gate 1.2
+    fia_n.g.fia_clkb -1.2
+}
+
+# Lanes drawn as separate pieces wherever their connections lie more than 3 um apart
+set split {arm_n.s.latch_clk arm_p.s.latch_clk arm_n.g.latch_clk_b}
 
 # Twins on separate lanes: both get the union of their spans, and the nearer twin's stubs run on
 # to the farther lane so that both carry the same metal1. The latch's cross-coupled gates need
@@ -216,40 +211,62 @@ set matched {
     fia_p.g {inp inn}
 }
 
-# Risers on metal3: net, x, and the channels whose lane of that net they join
+# Risers on metal3: net, x, and the channels whose lane of that net they join. The word landing takes the
+# riser down to its net's landing under the clock rows.
 set risers {
-    fia_outp  -6.4  {0.5 fia_n.s fia_p.s arm_n.g}
-    fia_outn  6.4   {0.5 fia_n.s fia_p.s arm_n.g}
+    tap       -8.7  {landing clock_n.g clock_p.g}
+    share_b   -8.0  {clock_n.s clock_p.s clock_n.g clock_p.g}
+    share_gate -6.6 {clock_n.s clock_p.s fia_n.g}
+    delay     -5.6  {landing clock_n.g clock_p.g}
+    delay_b   -4.9  {clock_n.s clock_p.s clock_n.g clock_p.g}
+    latch_clk_b -3.5 {clock_n.s clock_p.s landing}
+    clk       -2.1  {clock_n.g clock_p.g}
+    clkb      -0.8  {landing clock_n.s clock_p.s}
+    fia_clkb  0.7   {clock_n.s clock_p.s clock_n.g clock_p.g fia_n.g}
+    done_n    1.4   {clock_n.g clock_p.g}
+    clkd      3.5   {clock_n.s clock_p.s clock_n.g clock_p.g fia_n.g}
+    done_n    10.1  {clock_p.g sr_p.s}
+    sn        10.8  {clock_n.s fia_n.s}
+    sp        11.5  {clock_n.s clock_p.s fia_p.s}
+    latch_clk_b -22.3 {landing arm_p.g}
+    latch_clk_b -8.5 {arm_n.g arm_p.g}
+    latch_clk_b 8.5 {arm_n.g arm_p.g}
+    fia_outp  -6.4  {fia_n.s fia_p.s arm_n.g}
+    fia_outn  6.4   {fia_n.s fia_p.s arm_n.g}
     inp       -1.6  {fia_n.g fia_p.g}
     inn       1.6   {fia_n.g fia_p.g}
-    sharep    -8.02 {1.2 fia_n.s fia_p.s}
-    sharen    8.02  {1.2 fia_n.s fia_p.s}
-    top       15.45 {2.1 fia_p.s}
-    bot       12.75 {2.8 fia_n.s}
-    sp        14.5  {fia_n.s fia_p.s}
-    clkd      16.22 {fia_n.s fia_n.g fia_p.g fia_p.s}
-    fia_clkb  17.52 {fia_n.g fia_p.g clock_n.s clock_p.s}
-    share_gate 18.82 {fia_n.g clock_n.s clock_p.s}
+    latch_clk -7.1  {arm_n.s arm_p.s arm_p.g}
+    latch_clk 7.1   {arm_n.s arm_p.s arm_p.g}
+    latch_clk 0     {arm_n.g arm_p.g}
     xn        -3.2  {arm_n.s arm_p.s}
     xp        3.2   {arm_n.s arm_p.s}
     latn      -4.5  {arm_n.s arm_n.g arm_p.g arm_p.s sr_n.g sr_p.g}
     latp      4.5   {arm_n.s arm_n.g arm_p.g arm_p.s sr_n.g sr_p.g}
-    latch_clk 0     {arm_n.g arm_p.g clock_n.s clock_p.s}
     latn_inv  -6.9  {sr_n.g sr_n.s sr_p.g sr_p.s}
     set_n     -5.3  {sr_n.g sr_n.s sr_p.g sr_p.s}
     q         -3.25 {sr_n.g sr_n.s sr_p.g sr_p.s}
-    done_n    1.3   {sr_n.s sr_p.s clock_n.g clock_p.g}
+    done_n    1.3   {sr_n.s sr_p.s}
     qb        3.25  {sr_n.g sr_n.s sr_p.g sr_p.s}
     reset_n   5.3   {sr_n.g sr_n.s sr_p.g sr_p.s}
     latp_inv  6.9   {sr_n.g sr_n.s sr_p.g sr_p.s}
-    clk       -8.2  {clock_n.g clock_p.g}
-    clkb      -6.8  {clock_n.g clock_n.s clock_p.g clock_p.s}
-    tap       -6.1  {clock_n.g clock_p.g}
-    share_b   -5.4  {clock_n.g clock_n.s clock_p.g clock_p.s}
-    delay     -1.2  {clock_n.g clock_p.g}
-    latch_en  3.0   {clock_n.g clock_n.s clock_p.g clock_p.s}
-    latch_clk_b 4.3 {clock_n.g clock_n.s clock_p.g clock_p.s}
 }
+
+# Poly resistors of the clock timing, left of the clock rows: snake segments, segment length and the
+# centre x. Both ends of an even snake lie at its bottom edge, under which the landings run to the risers.
+set resistors {
+    xrdelay {12 6.5 -18.9}
+    xrtap   {4 7 -11.8}
+}
+
+# MIM capacitors: size (a square's side, or width and length), and the side of the cell. The share
+# capacitors stand beside the FIA rows, each with its top plate facing them, and the reservoir beside the
+# clock rows next to the tail switches.
+set mims {
+    CSP     {6.2 left}
+    CSN     {6.2 right}
+    CRES    {8.5 right}
+}
+set mim_inner 12.9
 
 # Row geometry
 set track_pitch 0.46
@@ -276,7 +293,7 @@ proc via2 {x y} {
 }
 
 proc via3 {x y} {
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -371,10 +388,12 @@ proc twin {channel net} {
 # Transistors and their stubs to lanes
 foreach {row net} $straps {set strapped($row.$net) 1}
 set stubs {}
+set drops {}
 set island_taps {}
 foreach {row inst well} $islands {set island_of($row.$inst) $well}
 foreach {row inst device share x gate left right} $devices {
     lassign [dict get $size $device] model width length
+    set polarity [string index $model 0]
     if {[info exists island_of($row.$inst)]} {
         set well $island_of($row.$inst)
         lappend island_spans($row) [expr {$x - $island_reach}] [expr {$x + $island_reach}]
@@ -388,7 +407,7 @@ foreach {row inst device share x gate left right} $devices {
     set half [expr {$length / 2.0 + 0.145}]
     set row_left($row) [expr {min($row_left($row), $x - $half - 0.6)}]
     set row_right($row) [expr {max($row_right($row), $x + $half + 0.6)}]
-    set gate_y [expr {$base - [dict get $gate_reach $row_type($row)]}]
+    set gate_y [expr {$base - [dict get $gate_reach $polarity]}]
     foreach {column net} [list [expr {$x - $half}] $left [expr {$x + $half}] $right] {
         if {$net eq $row_net($row)} {
             lappend stubs $column [expr {$base + $w - 0.1}] $column $row_rail($row) {}
@@ -416,6 +435,7 @@ foreach {row inst device share x gate left right} $devices {
         if {$other ne {}} {set end [expr {min($end, $track($row.g.$other))}]}
         lappend stubs $x $gate_y $x [expr {$end - 0.18}] [list $x $track($row.g.$gate)]
         reach $row.g.$gate $x
+        if {[dict exists $upper $row.g.$gate]} {lappend drops $row.g.$gate $x}
     }
 }
 puts "layout: [expr {[llength $devices] / 8}] transistors placed"
@@ -431,27 +451,81 @@ foreach key [array names strap_columns] {
     rect m1 [expr {[tcl::mathfunc::min {*}$columns] - 0.115}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$columns] + 0.115}] [expr {$y + 0.13}]
 }
 
-# Landings above the top row, where the resistor ends join their risers on metal2
-set landing [dict create tap [expr {$y_top + 0.7}] delay [expr {$y_top + 1.3}]]
-set resistor_base [expr {$y_top + 2.3}]
+# Landings under the clock rows, where the resistor ends join their risers on metal2
+set lowest [expr {$row_base(clock_n) - [dict get $gate_reach n] - 0.55 - ([llength [lindex [dict get $rows clock_n] 3]] - 1) * $track_pitch}]
+set landing [dict create tap [expr {$lowest - 0.55}] clkb [expr {$lowest - 1.05}] delay [expr {$lowest - 1.55}] latch_clk_b [expr {$lowest - 2.05}]]
+set resistor_base [expr {$lowest - 0.45}]
 
+# MIM capacitors beside the FIA rows and the clock rows: the share capacitor centred a little under the
+# NMOS rail, and the reservoir below the plate lane of its top plate
+proc mim_extent {size} {
+    lassign $size width length
+    if {$length eq ""} {set length $width}
+    return [list $width $length [expr {$width / 2.0 + 0.93}] [expr {$length / 2.0 + 0.2}]]
+}
+set mim_y [dict create \
+    CSP [expr {$row_rail(fia_n) - 1.0}] \
+    CSN [expr {$row_rail(fia_n) - 1.0}] \
+    CRES [expr {$track(clock_p.s.top) - 2.5}]]
 # Draw the risers
 foreach {net x channels} $risers {
     set ys {}
     foreach channel $channels {
-        if {[string is double $channel]} {lappend ys $channel; continue}
+        if {$channel eq "landing"} {
+            set y [dict get $landing $net]
+            lappend ys $y
+            via2 $x $y
+            continue
+        }
         if {![info exists track($channel.$net)]} {error "riser $net: no lane in $channel"}
+        if {[dict exists $upper $channel.$net]} {
+            set y [expr {$track($channel.$net) - [dict get $upper $channel.$net]}]
+            lappend ys $y
+            via3 $x $y
+            reach $channel.$net $x
+            continue
+        }
         lappend ys $track($channel.$net)
         via2 $x $track($channel.$net)
         reach $channel.$net $x
     }
-    if {[dict exists $landing $net]} {
-        lappend ys [dict get $landing $net]
-        via2 $x [dict get $landing $net]
-    }
-    if {$net eq "clkb"} {lappend ys [expr {$resistor_base + 1.0}]}
     rect m3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
 }
+
+# Join the capacitors' top plates on metal4 from a via stack on their lanes
+set plate_edges {}
+set plate_taps {}
+proc capacitor {inst size side y} {
+    global mim_inner plate_edges plate_taps
+    lassign [mim_extent $size] width length half_x half_y
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set x [expr {$sign * ($mim_inner + $half_x)}]
+    set cell [generate sky130_fd_pr__cap_mim_m3_1 "w $width l $length"]
+    place $inst $cell $x $y [expr {$side eq "left" ? "h" : "0"}]
+    lappend plate_edges [expr {$x - $half_x}] [expr {$x + $half_x}]
+
+    # Note where the bottom plate can take a via, between the top plate and the cell's own via row
+    lappend plate_taps $inst [expr {$x + $sign * ($width / 2.0 - 0.15)}] $y
+    return [list [expr {$x - $sign * ($half_x - 0.395)}] $x]
+}
+foreach {inst spec} $mims {
+    lassign $spec size side
+    set plate_reach($inst) [capacitor $inst $size $side [dict get $mim_y $inst]]
+}
+foreach {inst net lane x} {CSP sharep fia_n.s -8.6 CSN sharen fia_n.s 8.6 CRES top clock_p.s 8.6} {
+    set y $track($lane.$net)
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    reach $lane.$net $x
+    rect m4 $x [expr {$y - 0.2}] [lindex $plate_reach($inst) 0] [expr {$y + 0.2}]
+}
+# Run the bottom plate lane of the reservoir under its plate to a tab of the plate
+foreach {inst x y} $plate_taps {set tap_at($inst) [list $x $y]}
+lassign $tap_at(CRES) x y
+via2 $x $track(clock_n.s.bot)
+rect m3 [expr {$x - 0.2}] [expr {$track(clock_n.s.bot) - 0.165}] [expr {$x + 0.2}] $y
+reach clock_n.s.bot $x
 
 # Work out the lane spans, twins first and then the symmetric nets
 foreach key [array names reached] {
@@ -469,37 +543,78 @@ foreach key [array names span] {
     lassign [split $key .] row channel net
     if {![dict exists $symmetric $row.$channel] || $net ni [dict get $symmetric $row.$channel]} continue
     lassign $span($key) left right
-    set span($key) [list [expr {min($left, -min($right, $core_edge))}] [expr {max($right, min(-$left, $core_edge))}]]
+    set span($key) [list [expr {min($left, -$right)}] [expr {max($right, -$left)}]]
+}
+
+# Draw the upper lanes on metal4 and drop each gate's stub to its lane
+foreach {key x} $drops {
+    set y $track($key)
+    set lane_y [expr {$y - [dict get $upper $key]}]
+    via2 $x $y
+    rect m3 [expr {$x - 0.21}] [expr {min($y, $lane_y) - 0.3}] [expr {$x + 0.21}] [expr {max($y, $lane_y) + 0.3}]
+    via3 $x $lane_y
+}
+foreach key [dict keys $upper] {
+    lassign $span($key) left right
+    set y [expr {$track($key) - [dict get $upper $key]}]
+    rect m4 [expr {$left + 0.04}] [expr {$y - 0.15}] [expr {$right - 0.04}] [expr {$y + 0.15}]
+    unset span($key)
+}
+
+# Cut the split lanes into their pieces
+foreach key [array names span] {
+    set lane_pieces($key) [list $span($key)]
+    if {$key ni $split} continue
+    set xs [lsort -real $reached($key)]
+    set lane_pieces($key) {}
+    set start [lindex $xs 0]
+    set last $start
+    foreach x [lrange $xs 1 end] {
+        if {$x - $last > 3.0} {
+            lappend lane_pieces($key) [list [expr {$start - 0.19}] [expr {$last + 0.19}]]
+            set start $x
+        }
+        set last $x
+    }
+    lappend lane_pieces($key) [list [expr {$start - 0.19}] [expr {$last + 0.19}]]
 }
 
 # Draw the lanes on metal2, refusing overlaps between nets that share one
 set spans {}
 foreach key [lsort [array names span]] {
     lassign [split $key .] row channel net
-    lassign $span($key) left right
     set y $track($key)
-    foreach {other_key other_left other_right other_y} $spans {
-        if {$other_y == $y && [lindex [split $other_key .] 0] eq $row && $left < $other_right + 0.14 && $other_left < $right + 0.14} {
-            error "lanes $key and $other_key overlap"
+    foreach piece $lane_pieces($key) {
+        lassign $piece left right
+        foreach {other_key other_left other_right other_y} $spans {
+            if {$other_y == $y && [lindex [split $other_key .] 0] eq $row && $left < $other_right + 0.14 && $other_left < $right + 0.14} {
+                error "lanes $key and $other_key overlap"
+            }
         }
+        lappend spans $key $left $right $y
+        rect m2 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
     }
-    lappend spans $key $left $right $y
-    rect m2 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
 }
 
-# Draw the shields and tie them to the rail on metal1
+# Draw the shields and tie each to the rail where a tie falls inside its span
 foreach {row spec} $shields {
-    set ys {}
+    set tied {}
     foreach channel {g s} {
         if {![dict exists $spec $channel]} continue
-        set extent [dict get $spec $channel]
+        lassign [dict get $spec $channel] left right
         foreach y $shield_y($row.$channel) {
-            rect m2 [expr {-$extent}] [expr {$y - 0.14}] $extent [expr {$y + 0.14}]
-            lappend ys $y
+            rect m2 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+            foreach x [dict get $spec ties] {
+                if {$x > $left && $x < $right} {lappend tied $x $y}
+            }
         }
     }
     foreach x [dict get $spec ties] {
-        foreach y $ys {via1 $x $y}
+        set ys {}
+        foreach {tie_x y} $tied {
+            if {$tie_x == $x} {via1 $x $y; lappend ys $y}
+        }
+        if {$ys eq {}} {error "shield tie at $x in $row meets no shield"}
         rect m1 [expr {$x - 0.115}] [expr {[tcl::mathfunc::min {*}$ys] - 0.18}] [expr {$x + 0.115}] $row_rail($row)
     }
     if {[dict exists $spec trim]} {
@@ -513,23 +628,7 @@ foreach {row spec} $shields {
     }
 }
 
-# MIM capacitors, noting the outer edges of their metal3
-set plate_edges {}
-proc capacitor {inst size x y orient} {
-    global plate_edges
-    lassign $size width length
-    if {$length eq ""} {set length $width}
-    set cell [generate sky130_fd_pr__cap_mim_m3_1 "w $width l $length"]
-    set left [expr {$orient in {h 180}}]
-    place $inst $cell [expr {$left ? $x - 0.73 : $x + 0.73}] $y $orient
-    lappend plate_edges [expr {$x - $width / 2.0 - ($left ? 1.66 : 0.2)}]
-    lappend plate_edges [expr {$x + $width / 2.0 + ($left ? 0.2 : 1.66)}]
-}
-foreach {inst spec} $mims {
-    capacitor $inst {*}$spec
-}
-
-# Clock timing resistors above the clock rows, their bottom edges level
+# Clock timing resistors left of the clock rows, their bottom edges level
 proc resistor_end {x y} {
     rect li [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 0.175}] [expr {$y + 0.3}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -542,45 +641,45 @@ foreach {inst spec} $resistors {
     set width [expr {0.35 + ($segments - 1) * 0.83}]
     set height [expr {$length + 2.68}]
     place $inst $cell $x [expr {$resistor_base + $height / 2.0}]
-    set plate_top [expr {$resistor_base + $height}]
     set offset [expr {$width / 2.0 - 0.175}]
     dict set ends $inst [list [expr {$x - $offset}] [expr {$x + $offset}]]
-    set resistor_top($inst) $plate_top
     lappend plate_edges [expr {$x - $width / 2.0 - 0.5}] [expr {$x + $width / 2.0 + 0.5}]
 }
-set cap_top [tcl::mathfunc::max {*}[lmap inst [dict keys $resistors] {set resistor_top($inst)}]]
 set end_y [expr {$resistor_base + 1.0}]
-lassign [dict get $ends xrtap] tap_left tap_right
 lassign [dict get $ends xrdelay] delay_left delay_right
+lassign [dict get $ends xrtap] tap_left tap_right
 
-# clkb rises straight into the left end of the tap resistor
-resistor_end $tap_left $end_y
-via1 $tap_left $end_y
-via2 $tap_left $end_y
+# Drop each resistor end to its landing and run the landing to its riser
+proc landing_run {net x_end x_riser} {
+    global end_y landing
+    set y [dict get $landing $net]
+    resistor_end $x_end $end_y
+    rect m1 [expr {$x_end - 0.145}] [expr {$y - 0.18}] [expr {$x_end + 0.145}] $end_y
+    via1 $x_end $y
+    rect m2 $x_end [expr {$y - 0.14}] $x_riser [expr {$y + 0.14}]
+}
+foreach {net x channels} $risers {set riser_x($net) $x}
+landing_run clkb $tap_right $riser_x(clkb)
+landing_run tap $tap_left $riser_x(tap)
+landing_run delay $delay_left $riser_x(delay)
 
-# Join the tap between the two resistors on metal1 and bring it down to its landing
-resistor_end $tap_right $end_y
-resistor_end $delay_left $end_y
-rect m1 [expr {$tap_right - 0.145}] [expr {$end_y - 0.2}] [expr {$delay_left + 0.145}] [expr {$end_y + 0.2}]
-set y [dict get $landing tap]
-rect m1 [expr {$tap_right - 0.145}] [expr {$y - 0.18}] [expr {$tap_right + 0.145}] $end_y
-via1 $tap_right $y
-rect m2 -6.1 [expr {$y - 0.14}] $tap_right [expr {$y + 0.14}]
+# Run the inverted latch clock from the NAND to its riser at the left edge, below the resistors' landings.
+# Its riser passes outside the FIA rows and their capacitors, since one at x = -11 coupled 0.15 fF more into
+# fia_outp than into fia_outn and kicked the outputs apart as the latch fired.
+set y [dict get $landing latch_clk_b]
+rect m2 -22.3 [expr {$y - 0.14}] -3.5 [expr {$y + 0.14}]
 
-# Bring the far end of the delay resistor down to its landing
+# Join the two resistors at the tap on metal1
 resistor_end $delay_right $end_y
-set y [dict get $landing delay]
-rect m1 [expr {$delay_right - 0.145}] [expr {$y - 0.18}] [expr {$delay_right + 0.145}] $end_y
-via1 $delay_right $y
-rect m2 -1.2 [expr {$y - 0.14}] $delay_right [expr {$y + 0.14}]
+rect m1 [expr {$delay_right - 0.145}] [expr {$end_y - 0.2}] [expr {$tap_left + 0.145}] [expr {$end_y + 0.2}]
 
 # Rails and taps, with the vss spine on the left and the vdda spine on the right
 set left_edge [tcl::mathfunc::min {*}[lmap row [dict keys $rows] {set row_left($row)}] {*}[lmap {key left right y} $spans {set left}] {*}$plate_edges]
 set right_edge [tcl::mathfunc::max {*}[lmap row [dict keys $rows] {set row_right($row)}] {*}[lmap {key left right y} $spans {set right}] {*}$plate_edges]
 set spine_x(vss) [expr {$left_edge - 1.0}]
 set spine_x(vdda) [expr {$right_edge + 1.0}]
-set bottom_edge -12.8
-set top_edge [expr {$cap_top + 2.2}]
+set bottom_edge [expr {[dict get $landing latch_clk_b] - 1.0}]
+set top_edge [expr {$y_top + 0.5}]
 foreach row [dict keys $rows] {
     set y $row_rail($row)
     set left $row_left($row)
@@ -638,37 +737,15 @@ foreach net {vss vdda} {
     rect m2 [expr {$spine_x($net) - 0.25}] $bottom_edge [expr {$spine_x($net) + 0.25}] $top_edge
 }
 
-# Bring the output and share plates to their risers on metal4, each pair mirrored
-foreach side {-1 1} {
-    set plate [expr {$side * 8.9}]
-    set riser [expr {$side * 6.4}]
-    rect m4 [expr {$plate - 0.2}] -3.1 [expr {$plate + 0.2}] 0.7
-    rect m4 $plate 0.3 $riser 0.7
-    via3 $riser 0.5
-    set plate [expr {$side * 13.6}]
-    set riser [expr {$side * 8.02}]
-    rect m4 [expr {$plate - 0.2}] -8.5 [expr {$plate + 0.2}] 1.4
-    rect m4 $plate 1.0 $riser 1.4
-    via3 $riser 1.2
+# Tie the share capacitors' bottom plates to the FIA's NMOS rail, extended under the right one
+set y $row_rail(fia_n)
+foreach share {CSP CSN} {
+    lassign $tap_at($share) x -
+    via1 $x $y
+    via2 $x $y
 }
-
-# Bring the reservoir plates out to the tail switches. Each run is mirrored to the left as far as it
-# reaches to the right, so that it crosses both twin risers alike.
-rect m4 -0.2 -4.6 0.2 2.3
-rect m4 -15.45 1.9 15.45 2.3
-via3 15.45 2.1
-foreach x {-3.0 3.0} {
-    rect m3 [expr {$x - 0.15}] -0.5 [expr {$x + 0.15}] 2.8
-    via3 $x 2.8
-}
-rect m4 -12.75 2.6 12.75 3.0
-via3 12.75 2.8
-
-# Join the bottom plates at vss along the foot of the capacitors
-rect m3 $spine_x(vss) -12.45 11.0 -11.45
-rect m3 -8.2 -12.45 -7.2 -4.3
-rect m3 7.2 -12.45 8.2 -4.3
-via2 $spine_x(vss) -11.95
+lassign $tap_at(CSN) x -
+rect m1 $row_right(fia_n) [expr {$y - 0.24}] [expr {$x + 0.2}] [expr {$y + 0.24}]
 
 # Label the ports on metal
 proc pin {name layer x1 y1 x2 y2} {
@@ -681,14 +758,15 @@ set middle [expr {($track(fia_n.g.inp) + $track(fia_p.g.inp)) / 2.0}]
 pin inp m3 -1.75 $middle -1.45 [expr {$middle + 0.3}]
 pin inn m3 1.45 $middle 1.75 [expr {$middle + 0.3}]
 set middle [expr {($track(clock_n.g.clk) + $track(clock_p.g.clk)) / 2.0}]
-pin clk m3 -8.35 $middle -8.05 [expr {$middle + 0.3}]
-pin vref m2 -0.3 [expr {$track(fia_p.s.vref) - 0.14}] 0.3 [expr {$track(fia_p.s.vref) + 0.14}]
+pin clk m3 [expr {$riser_x(clk) - 0.15}] $middle [expr {$riser_x(clk) + 0.15}] [expr {$middle + 0.3}]
+pin vref m2 -0.3 [expr {$track(fia_n.s.vref) - 0.14}] 0.3 [expr {$track(fia_n.s.vref) + 0.14}]
 set middle [expr {($track(sr_n.s.q) + $track(sr_p.g.q)) / 2.0}]
 pin outp m3 -3.4 $middle -3.1 [expr {$middle + 0.3}]
 pin outn m3 3.1 $middle 3.4 [expr {$middle + 0.3}]
 foreach net {vss vdda} {
-    pin $net m2 [expr {$spine_x($net) - 0.25}] 0 [expr {$spine_x($net) + 0.25}] 0.5
+    pin $net m2 [expr {$spine_x($net) - 0.25}] [expr {$row_rail(fia_n) - 0.25}] [expr {$spine_x($net) + 0.25}] [expr {$row_rail(fia_n) + 0.25}]
 }
+puts [format "layout: cell %.2f x %.2f um, %.0f um2" [expr {$spine_x(vdda) - $spine_x(vss) + 0.5}] [expr {$top_edge - $bottom_edge}] [expr {($spine_x(vdda) - $spine_x(vss) + 0.5) * ($top_edge - $bottom_edge)}]]
 
 # Write the GDS before the rule check, whose full style drops the resistors' urpm layer from the output
 select top cell

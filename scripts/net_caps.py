@@ -8,7 +8,7 @@ from collections import Counter
 
 PREFIX = re.compile(r"^x(?:fia|latch)[._]")
 CLOCKS = ("fia_clkb", "clkd", "share_gate", "latch_clk")
-OTHERS = ("clk", "clkb", "tap", "delay", "share_b", "latch_en", "latch_en_mid", "latch_clk_b", "quench", "done_n")
+OTHERS = ("clk", "clkb", "tap", "delay", "delay_b", "share_b", "latch_clk_b", "nand_mid", "quench", "done_n")
 
 
 def net_name(node):

@@ -8,8 +8,8 @@ Cw3 share_gate vss 3e-15
 Cw4 latch_clk vss 4f
 Cw5 clk clkb 0.25f
 Cw6 clkb tap 1f
-Cw7 delay latch_en 1f
+Cw7 delay delay_b 1f
 Cw8 share_b latch_clk_b 1f
-Cw9 latch_en_mid quench 100a
+Cw9 nand_mid quench 100a
 Cw10 done_n vss 2f
 .ends

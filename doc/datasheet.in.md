@@ -132,8 +132,8 @@ A_V = 2·C_RES·ΔV_S / (n·C_X·U_T) (7)
 Here ΔV_S is the reservoir's droop over the integration, C_X the load on each FIA output and n the slope
 factor. The noise budget gives the FIA 0.3 mV rms. With n = 1.3 and G_m/I_D of 15 /V at 85 C, equation (8)
 needs C_RES·ΔV_S of at least 9.5 fC at the latch decision. C_RES is 150 fF (an 8.5 × 8.5 µm
-cap_mim_m3_1), which reaches that at 63 mV of droop. C_X is about 30 fF, a 13 fF MIM capacitor and about
-18 fF of drawn wiring.
+cap_mim_m3_1), which reaches that at 63 mV of droop. C_X is about 25 fF, about 11 fF of pair drains and
+latch gates and 14 fF of drawn wiring, with no MIM capacitor.
 
 The table compares both equations with the simulation at each corner. ΔV_S is the droop from 2 ns after the
 clock rises, when the share pulse has ended, to the latch clock, from the comparator bench. The simulated
@@ -148,9 +148,10 @@ bracket it.
 
 ## Layout
 
-The comparator core, reservoir included, is drawn in Magic by layout/comparator.tcl. The FIA input pair is
-a common-centroid array with dummies, each pair device split into fingers in ABBA order, and the
-StrongARM's input and cross-coupled pairs are mirrored about the same axis. The DAC, the samplers and the
-logic are not placed in this macro.
+The comparator core, reservoir included, is drawn in Magic by layout/comparator.tcl as one cell of
+49.9 × 61.0 µm (3043 µm²). The clock rows sit under the FIA rows, and the FIA's clocks run on metal4 to
+each of its gates. The FIA input pair is a common-centroid array with dummies, each pair device split into
+fingers in ABBA order, and the StrongARM's input and cross-coupled pairs and the halves of its clock driver
+are mirrored about the same axis. The DAC, the samplers and the logic are not placed in this macro.
 
 ![Comparator layout](comparator_layout.png)
