@@ -514,7 +514,9 @@ Comparator floorplan
    ``make population`` on the redrawn comparator (``doc/mc.rst``) reads an offset change over CM above 1 mV
    in 1 of 20 samples at ss_cold (sample 9, 1.15 mV), against 5 of 20 and up to 5.04 mV on the old drawing.
    At tt the largest change is 0.90 mV and at ff_hot 0.47 mV, against 2 and 1 of 20 above 1 mV before. Every
-   one of the 60 samples steps by 1 across codes 256, 496, 512, 528 and 768, as before.
+   one of the 60 samples steps by 1 across codes 256, 496, 512, 528 and 768, as before. ``make mc`` (30
+   samples at tt) reads an offset sigma of 2.06 LSB and an offset change over CM of at most 0.90 mV, against
+   2.1 LSB and 4 of 30 samples above 1 mV (up to 2.15 mV) before.
 
 Reservoir plates over the accepted input range
    An input CM of 0.8 to 1.0 V with pins anywhere from 0 V to vdda puts the comparator at CM 0.2 to 1.0 V
@@ -674,7 +676,9 @@ Major transitions over the mismatch population
    after wake 0.49, 0.54 and 0.46 LSB against 0.49, 0.46 and 0.46 LSB before. The sampler's droop over the
    longer hold is 0.42 mV at ff, 85 C, 1.62 V, on the switched hold that the bench now judges, against
    1.17 mV. At ff, 85 C, 1.98 V with high passives ``make corners`` reads 2.59 µW against 2.40 µW before,
-   above the 2.5 µW that the specification states at tt, so that crossing is listed as ``corners-power``.
+   above the 2.5 µW that the specification states at tt. With the redrawn comparator, at 827 fJ a decision
+   at tt instead of 993 fJ, the converter's power is 1.37 µW at tt and at most 2.37 µW at the skewed corners
+   and crossings (``make corners``), so that crossing meets the figure again.
 
 Layout
 ------
@@ -792,7 +796,8 @@ samples search five transitions now, 244 to 263 s each, and the logic fault of t
 three faults, so the DAC fault's 15 SNDR reruns ran two at a time again. A run of 8c87875, which changed
 only documents, took 1520 s. The two logic faults then moved to ``signoff/logic.toml``, beside a copy of
 the ``logic_bench`` row, where they are caught in 18 s, and the DAC fault alone took 114 s on every core.
-The whole CI run of b44cbf0 took 1213 s with the same figures.
+The whole CI run of b44cbf0 took 1213 s with the same figures. With the redrawn comparator the whole CI run
+of 69f2528 took 1255 s, 1062 s of it in the rows and 108 s in the DAC fault.
 
 Model
 -----

@@ -20,42 +20,44 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit b44cbf0 on a fresh
-clone, which differs from this revision only in its documents, unless the row names another run. The runs of
-29da5eb and 8c87875, before the logic's faults moved to their own configuration, gave the same figures. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit 69f2528 on a fresh
+clone, which differs from this revision only in its documents, unless the row names another run. The
+comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | extracted | 10.85 ns | 17.49 ns | 8.21 ns |
-| Decision time ratio over CM | ≤ 3 | extracted | 1.04 | 1.05 | 1.03 |
-| Comparator alone, decision time at 1 mV, CM 0.3 and 0.9 V (`signoff run signoff/comparator.toml`) | ≤ 20 ns | extracted | 10.62 ns | 17.17 ns | 8.05 ns |
-| FIA gain at the latch clock, CM 0.3 to 0.9 V (project) | ≥ 4 | extracted | 11.59 | 5.98 | 14.30 |
-| FIA gain at 85 C, 1.62 V (project) | ≥ 4 | extracted | | 9.69 | 9.91 |
-| Comparator hysteresis (project) | ≤ 0.1 LSB | extracted | 0 LSB | 0 LSB | 0 LSB |
-| Comparator offset change over CM, 5 mismatch samples (project) | ≤ 1 mV | extracted | 1.17 mV, pending | 1.33 mV, pending | 0.82 mV |
-| DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.46 LSB | 0.46 LSB |
+| Comparator decision time at 1 mV, CM 0.3 to 0.9 V | ≤ 20 ns | extracted | 10.81 ns | 18.12 ns | 8.17 ns |
+| Decision time ratio over CM | ≤ 3 | extracted | 1.05 | 1.06 | 1.04 |
+| Comparator alone, decision time at 1 mV, CM 0.3 and 0.9 V (`signoff run signoff/comparator.toml`) | ≤ 20 ns | extracted | 10.55 ns | 17.74 ns | 7.99 ns |
+| FIA gain at the latch clock, CM 0.3 to 0.9 V (project) | ≥ 4 | extracted | 15.52 | 6.87 | 20.28 |
+| FIA gain at 85 C, 1.62 V (project) | ≥ 4 | extracted | | 14.30 | 13.05 |
+| Comparator hysteresis (project) | ≤ 0.1 LSB | extracted | 0 LSB | 0.017 LSB | 0.017 LSB |
+| Comparator offset change over CM, 5 mismatch samples (project) | ≤ 1 mV | extracted | 0.51 mV | 0.59 mV | 0.23 mV |
+| DC line error, eight inputs | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.40 LSB | 0.42 LSB |
 | DC line error, 5 mismatch samples (project) | ≤ 1 LSB (tt) | converter | 0.49 LSB | | |
 | Code step across codes 256, 496, 512, 528 and 768, inputs 0.5 LSB apart, 5 mismatch samples (project; tt and ff_hot from `make population`, 20 samples) | ≤ 1 (ss_cold) | converter | 1 | 1 | 1 |
-| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.54 LSB | 0.46 LSB |
-| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | converter | 0.15 nA | 0.12 nA | 0.52 nA |
-| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | converter | 1.56 µW | | |
-| Offset, untrimmed (no mismatch) | reported | converter | −0.125 LSB | −0.125 LSB | −0.25 LSB |
-| Gain error, untrimmed | reported | converter | +1.62 % | +1.29 % | +2.06 % |
-| Junction forward bias margin to 0.3 V, comparator, CM 0.2 to 1.0 V and inputs at the rails (project) | ≥ 0 mV | extracted | 9.7 mV | −30.6 mV, pending | −13.9 mV, pending |
-| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −44.0 mV, pending | −15.1 mV, pending |
-| Gate and drain-source margin to vdda + 0.1 V, comparator, same cases (project) | ≥ 0 mV | extracted | −196 mV, pending | −232 mV, pending | −208 mV, pending |
-| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −243 mV, pending | −212 mV, pending |
-| Supply order, vref first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 190 mV, 1.26 µA | 193 mV, 1.74 µA | 188 mV, 0.72 µA |
-| Supply order, vdda first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 258 mV, 1.43 µA | 266 mV, 2.07 µA | 250 mV, 0.76 µA |
+| First conversion after power-down, line error | ≤ 1 LSB (tt), ≤ 2 LSB | converter | 0.49 LSB | 0.40 LSB | 0.42 LSB |
+| Power-down current, vdda and vref | ≤ 100 nA (ff_hot) | converter | 0.16 nA | 0.13 nA | 0.52 nA |
+| Analog and reference power at 100 kS/s | ≤ 2.5 µW (tt) | converter | 1.37 µW | | |
+| Offset, untrimmed (no mismatch) | reported | converter | −0.125 LSB | 0 LSB | 0 LSB |
+| Gain error, untrimmed | reported | converter | +1.62 % | +1.28 % | +2.04 % |
+| Junction forward bias margin to 0.3 V, comparator, CM 0.2 to 1.0 V and inputs at the rails (project) | ≥ 0 mV | extracted | 16.2 mV | 14.4 mV | −7.3 mV, pending |
+| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −35.3 mV, pending | −8.8 mV, pending |
+| Gate and drain-source margin to vdda + 0.1 V, comparator, same cases (project) | ≥ 0 mV | extracted | −187 mV, pending | −197 mV, pending | −201 mV, pending |
+| The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −234 mV, pending | −206 mV, pending |
+| Largest excursion of a clock or logic net beyond the rails, comparator, same cases (project) | ≤ 100 mV | extracted | 152 mV, pending | 139 mV, pending | 161 mV, pending |
+| The same at 0 C, 1.98 V (project) | ≤ 100 mV | extracted | | 153 mV, pending | 176 mV, pending |
+| Supply order, vref first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 182 mV, 1.28 µA | 189 mV, 1.80 µA | 176 mV, 0.71 µA |
+| Supply order, vdda first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 269 mV, 1.41 µA | 247 mV, 2.03 µA | 263 mV, 0.74 µA |
 | Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.3, 12.7 mV | 41.5, 12.5 mV | 72.6, 15.7 mV |
 | Sampler droop over the 6.56 µs hold, 1.5 V pin, larger of the static and the switched hold (project) | ≤ 1.17 mV (ff, 85 C, 1.62 V) | schematic | | | 0.42 mV |
-| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 187 µV | 222 µV | 200 µV |
-| Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 993 fJ, pending | | |
-| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 60.99 dB | 60.82 dB | 61.16 dB |
-| Model against transistors, eight DC inputs | ≤ 1 LSB | model, converter | 1 LSB | 1 LSB | 1 LSB |
+| Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 200 µV | 262 µV | 204 µV |
+| Comparator energy per decision (stretch) | ≤ 300 fJ (tt) | extracted | 827 fJ, pending | | |
+| SNDR near Nyquist, model, worst of 5 mismatch samples | ≥ 56 dB | model | 61.08 dB | 60.75 dB | 60.99 dB |
+| Model against transistors, eight DC inputs | ≤ 1 LSB | model, converter | 1 LSB | 0 LSB | 1 LSB |
 | Logic bench failures, around the model at typical parameters | 0 | RTL | 0 | | |
 | Routed SAR logic: violations, setup and hold slack at the slow and fast corners with a 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | flow | 0, 8.64 ns, 0.26 ns | | |
 
@@ -63,18 +65,17 @@ The DC line error at tt lies 0.08 LSB above the quantization floor of the eight 
 the bench as `floor_lsb`). The noise row is an estimate, because ngspice has no periodic noise analysis. The
 five fixed samples of the offset and transition rows are a regression check, not a yield. `make population`
 (`doc/mc.rst`) runs both benches with 20 samples at each of ss_cold, tt and ff_hot: every one of the 60
-samples steps by 1 across codes 256, 496, 512, 528 and 768, while the comparator's offset change over CM
-exceeds 1 mV in 5 of 20 samples at ss_cold (up to 5.04 mV), 2 at tt and 1 at ff_hot. The redundant decision
-absorbs a change of up to 18 mV in its early decisions, and the offset row stays in `signoff/pending`. The
-same population of the binary design before it (eabfce2) stepped by 2 across code 512 in 7 of 20 samples at
-ss_cold (design notes, Major transitions over the mismatch population). `make mc` (`doc/mc.rst`, 30 samples at
-tt) reads an offset sigma of 2.1 LSB, an offset change over CM above 1 mV in 4 of 30 samples (up to 2.15 mV)
-and a DC line error of at most 0.49 LSB. At the skewed corners and the crossings of supply and temperature
-(`make corners`, `doc/corners.rst`) every converter row and every comparator row of decision time, FIA gain
-and sign holds, but the power reaches 2.59 µW at ff, 85 C, 1.98 V with high passives against the 2.5 µW that
-the specification states at tt. The comparator's junction and gate margins miss there as at the sign-off
-corners, down to −64 mV and −263 mV at fs, 0 C, 1.98 V, and the sampler's junction and gate margins miss at
-some of them. Rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`.
+samples steps by 1 across codes 256, 496, 512, 528 and 768, and the comparator's offset change over CM
+exceeds 1 mV in 1 of the 60 samples (1.15 mV at ss_cold), so the population figure stays in
+`signoff/pending`. The redundant decision absorbs a change of up to 18 mV in its early decisions. `make mc`
+(`doc/mc.rst`, 30 samples at tt) reads an offset sigma of 2.06 LSB, an offset change over CM of at most
+0.90 mV and a DC line error of at most 0.49 LSB. At the skewed corners and the crossings of supply and
+temperature (`make corners`, `doc/corners.rst`) every converter row, the power (at most 2.37 µW, at ff,
+85 C, 1.98 V with high passives) and every comparator row of decision time, FIA gain and sign hold. The
+comparator's junction and gate margins miss there as at the sign-off corners, down to −58 mV and −257 mV at
+fs, 0 C, 1.98 V, its clock excursion reads 126 to 176 mV, and the sampler's junction and gate margins miss
+at some of them. Rows that are not met or not built yet, with their reasons, are listed in
+`signoff/pending`.
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -117,7 +118,7 @@ runs `bash .ci/run`, which checks the tools and calls `make test`.
 | `make wire` | lists the extracted wire capacitance of the comparator's clock and timing nets (`scripts/net_caps.py`) |
 | `make layout-png` | renders `doc/comparator_layout.png` from the GDS (`layout/render.py`) |
 | `make mc` | 30 mismatch samples of `comparator_offset` and `adc_dc` at tt, summarised in `doc/mc.rst` (outside CI) |
-| `make population` | 20 mismatch samples of `comparator_offset` and `adc_transitions` at ss_cold, tt and ff_hot, every sample listed in `doc/mc.rst` beside the `make mc` run (outside CI, about 40 minutes on 6 cores) |
+| `make population` | 20 mismatch samples of `comparator_offset` and `adc_transitions` at ss_cold, tt and ff_hot, every sample listed in `doc/mc.rst` beside the `make mc` run (outside CI, about 50 minutes with `POPULATION_JOBS=8`) |
 | `make corners` | each block's shortest bench, `comparator_stress` and `adc_dc` at sf, fs and the crossings, summarised in `doc/corners.rst` (outside CI) |
 | `make model` | compiles the real-number model with the SAR logic and compares it with the transistors at tt (`model_agreement`) |
 | `make sndr` | converts the near-Nyquist sine on the model at tt |
@@ -184,27 +185,20 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone of commit b44cbf0 with an empty HOME, took 1213 s of wall time
-(8051 s user, 95 s system) on an 8-core machine, under the 25-minute budget. `make test` took 1207 s of it:
-1031 s in the rows of `signoff run signoff/amesar.toml`, 114 s in its planted DAC fault, and about half a
-minute each for `signoff/comparator.toml` and `signoff/logic.toml`. Two earlier runs on the same machine,
-while the converter's configuration also held the two logic faults, took 1447 s (29da5eb) and 1520 s
-(8c87875, documents only), 388 and 414 s of it in the faults: signoff divides a configuration's cores among
-its faults, so the DAC fault's 15 SNDR reruns ran two at a time. The logic faults now sit in
-`signoff/logic.toml` beside a copy of the `logic_bench` row. No landing run of these commits is timed yet.
-The last one on record, of eabfce2, took 2234 s and failed on a row that its printed output does not name,
-while that commit's `signoff run signoff/amesar.toml` took about 1160 s on this machine with every row met
-but the pending ones (design notes, CI time at its budget), so a landing machine of that speed may take near
-twice the time measured here.
+A whole CI run, `bash .ci/run` on a fresh clone of commit 69f2528 with an empty HOME, took 1255 s of wall time
+on an 8-core machine, under the 25-minute budget: 1062 s in the rows of `signoff run signoff/amesar.toml`,
+108 s in its planted DAC fault, and under half a minute each for `signoff/comparator.toml` and
+`signoff/logic.toml`. The run of b44cbf0 on the same machine, with the old drawing of the comparator, took
+1213 s, and the landing CI of 2e78aaf, the last revision with the old drawing, passed in 1291 s. No landing
+run of 69f2528 is timed yet.
 
 The longest decks are `adc_wake` at each corner, 288 to 290 s of wall time each in the 29da5eb run, and the
 five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. Run again in one
 ngspice thread from that run's folder, with eight other runs on the machine, `adc_wake` at ss_cold took 271 s
 of CPU time (266.9 s user, 3.7 s system), under the 5 CPU-minute budget for a long deck. The rows with
 mismatch run 15 samples of `comparator_offset` and five of `adc_transitions` at ss_cold. `make mc`,
-`make population` and `make corners` run outside CI. `make population` took about 55 minutes with 8 jobs (34
-for its first run and 21 for the offset bench run again), and `make mc` and `make corners` side by side with
-4 jobs each 32 and 24 minutes.
+`make population` and `make corners` run outside CI. `make population` took about 49 minutes with 8 jobs on
+the redrawn comparator.
 
 The datasheet, `doc/datasheet.md`, and its plots were written by `scripts/datasheet.py` from that CI run's
 folder, with the datasheet template of this revision.

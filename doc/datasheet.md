@@ -9,7 +9,7 @@ each decision with a comparator made of a dynamic floating inverter amplifier (F
 latch. It has no static bias, so it draws only leakage between conversions and in power-down. It runs
 from 1.62 to 1.98 V and 0 to 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
-Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 09:03 UTC, checked out at b44cbf0, unless the text names another run. The source column
+Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 11:43 UTC, checked out at 69f2528, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
 an xschem schematic with estimated wire loads, "converter" is the whole converter on transistors (schematic
 sampler and DAC with the extracted comparator, and the SAR logic in Icarus through ngspice's d_cosim), and
@@ -75,47 +75,49 @@ in signoff/pending.
 
 | Characteristic | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Comparator decision time at 1 mV, slowest over input common mode 0.3 to 0.9 V | ≤ 20 ns | extracted | 10.8 | 17.5 | 8.21 | met |
-| Slowest over fastest comparator decision time across input common mode 0.3 to 0.9 V | ≤ 3 | extracted | 1.04 | 1.05 | 1.03 | met |
+| Comparator decision time at 1 mV, slowest over input common mode 0.3 to 0.9 V | ≤ 20 ns | extracted | 10.8 | 18.1 | 8.17 | met |
+| Slowest over fastest comparator decision time across input common mode 0.3 to 0.9 V | ≤ 3 | extracted | 1.05 | 1.06 | 1.04 | met |
 | Eight DC inputs, largest distance of a code from the line fitted through the codes, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 |  |  | met |
-| Eight DC inputs, largest distance of a code from the line fitted through the codes | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.464 | 0.464 | met |
+| Eight DC inputs, largest distance of a code from the line fitted through the codes | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.405 | 0.417 | met |
 | First conversion after power-down is released one clock before sampling, distance from the fitted line, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 |  |  | met |
-| First conversion after power-down is released one clock before sampling, distance from the fitted line | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.536 | 0.464 | met |
+| First conversion after power-down is released one clock before sampling, distance from the fitted line | ≤ 2 LSB | converter, extracted comparator | 0.488 | 0.405 | 0.417 | met |
 | Analog and reference supply current in power-down, schematic | ≤ 100 nA | converter, extracted comparator |  |  | 0.525 | met |
-| Analog and reference power at 100 kS/s, schematic | ≤ 2.5 uW | converter, extracted comparator | 1.56 |  |  | met |
-| Untrimmed offset, reported | reported | converter, extracted comparator | −0.125 | −0.125 | −0.250 | reported |
-| Untrimmed gain error, reported | reported | converter, extracted comparator | 1.62 | 1.29 | 2.06 | reported |
-| SNDR near Nyquist, model with mismatched DAC weights and the estimated comparator noise | ≥ 56 dB | model | 61.0 (worst of 5 samples) | 60.8 (worst of 5 samples) | 61.2 (worst of 5 samples) | met |
-| Largest difference between model and transistor codes over the eight DC inputs | ≤ 1 LSB | model and converter | 1 | 1 | 1 | met |
+| Analog and reference power at 100 kS/s, schematic | ≤ 2.5 uW | converter, extracted comparator | 1.37 |  |  | met |
+| Untrimmed offset, reported | reported | converter, extracted comparator | −0.125 | 0 | 0 | reported |
+| Untrimmed gain error, reported | reported | converter, extracted comparator | 1.62 | 1.28 | 2.04 | reported |
+| SNDR near Nyquist, model with mismatched DAC weights and the estimated comparator noise | ≥ 56 dB | model | 61.1 (worst of 5 samples) | 60.7 (worst of 5 samples) | 61.0 (worst of 5 samples) | met |
+| Largest difference between model and transistor codes over the eight DC inputs | ≤ 1 LSB | model and converter | 1 | 0 | 1 | met |
 | Failed checks of the self-checking logic bench | ≤ 0 | RTL and model | 0 |  |  | met |
 | Outputs unknown after reset in Icarus | ≤ 0 | RTL | 0 |  |  | met |
 | Violations left by the routed OpenROAD flow | ≤ 0 | routed layout | 0 |  |  | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 8.64 |  |  | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | routed layout | 0.256 |  |  | met |
-| Comparator input-referred noise, estimated from .noise, extracted | ≤ 400 uV | extracted | 187 | 222 | 200 | stretch, met |
-| Comparator energy per decision, extracted, typical | ≤ 300 fJ | extracted | 993 |  |  | stretch, missed |
+| Comparator input-referred noise, estimated from .noise, extracted | ≤ 400 uV | extracted | 200 | 262 | 204 | stretch, met |
+| Comparator energy per decision, extracted, typical | ≤ 300 fJ | extracted | 827 |  |  | stretch, missed |
 | Comparator decisions of the wrong sign at ±1 mV (CM 0.3 to 0.9 V) and ±1.2 V (CM 0.9 V) | ≤ 0 | extracted | 0 | 0 | 0 | met |
 | Top-plate droop over the 6.56 us hold with a 1.5 V pin, the larger of the hold at the pin and the switched hold, fast, 85 C, 1.62 V (0.5 LSB) | ≤ 1.17 mV | schematic |  |  | 0.416 (1.62 V) | met |
-| Least margin of either top plate to VSS - 0.3 V and VDDA + 0.3 V, power-down entered in cycles 2 and 9 and on wake | ≥ 0 mV | converter, extracted comparator | 498 | 442 | 499 | met |
+| Least margin of either top plate to VSS - 0.3 V and VDDA + 0.3 V, power-down entered in cycles 2 and 9 and on wake | ≥ 0 mV | converter, extracted comparator | 498 | 442 | 498 | met |
 | Top-plate error 250 ns after the MSB switches, through the 100 Ohm reference | ≤ 0.25 LSB | schematic | 0.0001 | 0.0001 | 0.0002 | met |
-| Analog and reference supply current in power-down, each supply's drawn current counted, every corner | ≤ 100 nA | converter, extracted comparator | 0.153 | 0.124 | 0.525 | met |
+| Analog and reference supply current in power-down, each supply's drawn current counted, every corner | ≤ 100 nA | converter, extracted comparator | 0.158 | 0.127 | 0.525 | met |
 | Hold-step error over the eight DC inputs after a line fit, differential, the converter's budget beyond the floor | ≤ 0.4 LSB | schematic | 0.0046 | 0.0006 | 0.0196 | met |
-| FIA gain at the latch clock, slope between +1 and -1 mV at each CM from 0.3 to 0.9 V | ≥ 4 | extracted | 11.6 | 5.98 | 14.3 | met |
-| FIA gain at the crossings of slow and fast process with 85 C and 1.62 V | ≥ 4 | extracted |  | 9.69 (85 C, 1.62 V) | 9.91 (85 C, 1.62 V) | met |
-| Margin of the largest source or drain forward bias in the comparator to 0.3 V, +-1 mV at CM 0.2 to 1.0 V, full scale and over range | ≥ 0 mV | extracted | 9.70 | −30.6 | −13.9 | open, listed in signoff/pending |
-| Least margin of any gate-to-source, gate-to-drain or drain-to-source voltage in the comparator to the corner's vdda + 0.1 V (5 V devices to 5 V and 10.5 V) | ≥ 0 mV | extracted | −196 | −232 | −208 | open, listed in signoff/pending |
-| Comparator junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −44.0 (0 C, 1.98 V) | −15.1 (0 C, 1.98 V) | open, listed in signoff/pending |
-| Comparator gate and drain-source margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −243 (0 C, 1.98 V) | −212 (0 C, 1.98 V) | open, listed in signoff/pending |
-| Comparator junction margin to 0.3 V while vref rises before vdda, each over 1 us | ≥ 0 mV | extracted | 190 | 193 | 188 | met |
-| Comparator junction margin to 0.3 V while vdda rises before vref, each over 1 us | ≥ 0 mV | extracted | 258 | 266 | 250 | met |
-| Largest vref current while vref rises before vdda over 1 us; charging the share capacitors takes about 1 uA, a forward-biased junction takes hundreds | ≤ 10 uA | extracted | 1.26 | 1.74 | 0.722 | met |
-| Largest vref current while vdda rises before vref over 1 us | ≤ 10 uA | extracted | 1.43 | 2.07 | 0.764 | met |
+| FIA gain at the latch clock, slope between +1 and -1 mV at each CM from 0.3 to 0.9 V | ≥ 4 | extracted | 15.5 | 6.87 | 19.4 | met |
+| FIA gain at the crossings of slow and fast process with 85 C and 1.62 V | ≥ 4 | extracted |  | 14.0 (85 C, 1.62 V) | 12.9 (85 C, 1.62 V) | met |
+| Margin of the largest source or drain forward bias in the comparator to 0.3 V, +-1 mV at CM 0.2 to 1.0 V, full scale and over range | ≥ 0 mV | extracted | 16.2 | 14.4 | −7.27 | open, listed in signoff/pending |
+| Least margin of any gate-to-source, gate-to-drain or drain-to-source voltage in the comparator to the corner's vdda + 0.1 V (5 V devices to 5 V and 10.5 V) | ≥ 0 mV | extracted | −187 | −197 | −201 | open, listed in signoff/pending |
+| Comparator junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −35.3 (0 C, 1.98 V) | −8.79 (0 C, 1.98 V) | open, listed in signoff/pending |
+| Comparator gate and drain-source margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −234 (0 C, 1.98 V) | −206 (0 C, 1.98 V) | open, listed in signoff/pending |
+| Largest excursion of any clock or logic net in the comparator above its vdda or below vss, +-1 mV at CM 0.2 to 1.0 V, full scale and over range | ≤ 100 mV | extracted | 152 | 139 | 161 | open, listed in signoff/pending |
+| Comparator clock excursion at the crossings of slow and fast process with 0 C and 1.98 V | ≤ 100 mV | extracted |  | 153 (0 C, 1.98 V) | 176 (0 C, 1.98 V) | open, listed in signoff/pending |
+| Comparator junction margin to 0.3 V while vref rises before vdda, each over 1 us | ≥ 0 mV | extracted | 182 | 189 | 176 | met |
+| Comparator junction margin to 0.3 V while vdda rises before vref, each over 1 us | ≥ 0 mV | extracted | 269 | 247 | 263 | met |
+| Largest vref current while vref rises before vdda over 1 us; charging the share capacitors takes about 1 uA, a forward-biased junction takes hundreds | ≤ 10 uA | extracted | 1.28 | 1.80 | 0.712 | met |
+| Largest vref current while vdda rises before vref over 1 us | ≤ 10 uA | extracted | 1.41 | 2.03 | 0.742 | met |
 | Margin of the largest source or drain forward bias in the samplers at 0.3 and 1.5 V pins to 0.3 V | ≥ 0 mV | schematic | 90.3 | 41.5 | 72.6 | met |
 | Margin of the largest gate-to-source or gate-to-drain voltage in the samplers at 0.3 and 1.5 V pins to the corner's vdda + 0.1 V | ≥ 0 mV | schematic | 12.7 | 12.5 | 15.7 | met |
 | Sampler junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 7.07 (0 C, 1.98 V, vddd 1.98) | 62.4 (0 C, 1.98 V, vddd 1.98) | met |
 | Sampler gate margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 5.49 (0 C, 1.98 V, vddd 1.98) | 9.22 (0 C, 1.98 V, vddd 1.98) | met |
-| Largest minus smallest comparator trip point over input common mode 0.3, 0.6 and 0.9 V, five mismatch samples at each corner | ≤ 1 mV | extracted | 1.17 (worst of 5 samples) | 1.33 (worst of 5 samples) | 0.820 (worst of 5 samples) | open, listed in signoff/pending |
-| Largest difference between the trip points after a high and after a low decision, CM 0.3 to 0.9 V | ≤ 0.1 LSB | extracted | 0 | 0 | 0 | met |
+| Largest minus smallest comparator trip point over input common mode 0.3, 0.6 and 0.9 V, five mismatch samples at each corner | ≤ 1 mV | extracted | 0.508 (worst of 5 samples) | 0.586 (worst of 5 samples) | 0.234 (worst of 5 samples) | met |
+| Largest difference between the trip points after a high and after a low decision, CM 0.3 to 0.9 V | ≤ 0.1 LSB | extracted | 0 | 0 | 0.0167 | met |
 | Eight DC inputs, largest distance of a code from the fitted line, five mismatch samples, typical | ≤ 1 LSB | converter, extracted comparator | 0.488 (worst of 5 samples) |  |  | met |
 | Largest code step across the transitions to codes 256, 496, 512, 528 and 768 between two inputs at most 0.5 LSB apart, five mismatch samples | ≤ 1 | converter, extracted comparator |  | 1 (worst of 5 samples) |  | met |
 
@@ -140,13 +142,13 @@ at the same corner. The codes of each are listed below, and the plot shows their
 
 | Input | tt transistors / model | ss_cold transistors / model | ff_hot transistors / model |
 |---|---|---|---|
-| −1.10 V | 34 / 35 | 36 / 36 | 32 / 33 |
+| −1.10 V | 34 / 35 | 36 / 36 | 33 / 33 |
 | −0.786 V | 171 / 171 | 172 / 172 | 169 / 170 |
 | −0.471 V | 307 / 307 | 308 / 308 | 306 / 306 |
-| −0.157 V | 443 / 443 | 443 / 444 | 443 / 443 |
+| −0.157 V | 443 / 443 | 444 / 444 | 443 / 443 |
 | 0.157 V | 580 / 579 | 579 / 579 | 580 / 580 |
-| 0.471 V | 716 / 716 | 715 / 715 | 717 / 716 |
-| 0.786 V | 852 / 852 | 851 / 851 | 853 / 853 |
+| 0.471 V | 716 / 716 | 715 / 715 | 717 / 717 |
+| 0.786 V | 852 / 852 | 851 / 851 | 854 / 853 |
 | 1.10 V | 988 / 988 | 987 / 987 | 990 / 990 |
 
 ![Model minus transistor codes of the eight DC inputs](datasheet_code_error.png)
@@ -187,8 +189,8 @@ A_V = 2·C_RES·ΔV_S / (n·C_X·U_T) (7)
 Here ΔV_S is the reservoir's droop over the integration, C_X the load on each FIA output and n the slope
 factor. The noise budget gives the FIA 0.3 mV rms. With n = 1.3 and G_m/I_D of 15 /V at 85 C, equation (8)
 needs C_RES·ΔV_S of at least 9.5 fC at the latch decision. C_RES is 150 fF (an 8.5 × 8.5 µm
-cap_mim_m3_1), which reaches that at 63 mV of droop. C_X is about 30 fF, a 13 fF MIM capacitor and about
-18 fF of drawn wiring.
+cap_mim_m3_1), which reaches that at 63 mV of droop. C_X is about 25 fF, about 11 fF of pair drains and
+latch gates and 14 fF of drawn wiring, with no MIM capacitor.
 
 The table compares both equations with the simulation at each corner. ΔV_S is the droop from 2 ns after the
 clock rises, when the share pulse has ended, to the latch clock, from the comparator bench. The simulated
@@ -201,21 +203,22 @@ bracket it.
 
 | Corner | CM | C_RES·ΔV_S | Gain (7), weak inversion | Gain, simulated | G_m/I_D that gives it | FIA noise (8), weak inversion | FIA noise (8) at that G_m/I_D | FIA noise, estimate |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3 V | 24.6 fC | 49 | 11.7 | 7.1 /V | 121 µV | 248 µV | 186 µV |
-| tt | 0.6 V | 26.6 fC | 53 | 12.3 | 6.9 /V | 117 µV | 242 µV | 182 µV |
-| tt | 0.9 V | 27.2 fC | 54 | 12.2 | 6.8 /V | 115 µV | 242 µV | 183 µV |
-| ss_cold | 0.3 V | 11.1 fC | 24 | 6.0 | 8.2 /V | 164 µV | 329 µV | 220 µV |
-| ss_cold | 0.6 V | 13.7 fC | 30 | 7.1 | 7.8 /V | 148 µV | 303 µV | 201 µV |
-| ss_cold | 0.9 V | 13.9 fC | 30 | 7.2 | 7.7 /V | 147 µV | 302 µV | 202 µV |
-| ff_hot | 0.3 V | 36.3 fC | 60 | 14.5 | 6.0 /V | 119 µV | 243 µV | 197 µV |
-| ff_hot | 0.6 V | 36.6 fC | 61 | 15.1 | 6.2 /V | 119 µV | 238 µV | 198 µV |
-| ff_hot | 0.9 V | 36.9 fC | 61 | 15.0 | 6.1 /V | 118 µV | 239 µV | 199 µV |
+| tt | 0.3 V | 22.0 fC | 44 | 16.2 | 11.1 /V | 128 µV | 210 µV | 194 µV |
+| tt | 0.6 V | 21.6 fC | 43 | 16.1 | 11.1 /V | 129 µV | 212 µV | 196 µV |
+| tt | 0.9 V | 21.2 fC | 42 | 15.5 | 10.9 /V | 131 µV | 216 µV | 199 µV |
+| ss_cold | 0.3 V | 8.4 fC | 18 | 7.6 | 13.5 /V | 188 µV | 293 µV | 246 µV |
+| ss_cold | 0.6 V | 8.0 fC | 17 | 7.1 | 13.3 /V | 194 µV | 304 µV | 255 µV |
+| ss_cold | 0.9 V | 7.9 fC | 17 | 6.9 | 13.1 /V | 195 µV | 307 µV | 261 µV |
+| ff_hot | 0.3 V | 35.0 fC | 58 | 19.6 | 8.4 /V | 121 µV | 209 µV | 199 µV |
+| ff_hot | 0.6 V | 34.6 fC | 57 | 20.2 | 8.8 /V | 122 µV | 206 µV | 202 µV |
+| ff_hot | 0.9 V | 34.2 fC | 57 | 19.8 | 8.7 /V | 123 µV | 208 µV | 204 µV |
 
 ## Layout
 
-The comparator core, reservoir included, is drawn in Magic by layout/comparator.tcl. The FIA input pair is
-a common-centroid array with dummies, each pair device split into fingers in ABBA order, and the
-StrongARM's input and cross-coupled pairs are mirrored about the same axis. The DAC, the samplers and the
-logic are not placed in this macro.
+The comparator core, reservoir included, is drawn in Magic by layout/comparator.tcl as one cell of
+49.9 × 61.0 µm (3043 µm²). The clock rows sit under the FIA rows, and the FIA's clocks run on metal4 to
+each of its gates. The FIA input pair is a common-centroid array with dummies, each pair device split into
+fingers in ABBA order, and the StrongARM's input and cross-coupled pairs and the halves of its clock driver
+are mirrored about the same axis. The DAC, the samplers and the logic are not placed in this macro.
 
 ![Comparator layout](comparator_layout.png)
