@@ -492,19 +492,21 @@ Comparator floorplan
 
    - On the old drawing ``delay`` fell 308 mV below vss at tt and 390 mV at ff_hot at every clock fall
      (``comparator_stress``), pulled by the lanes beside it and kicked through the NOR's gate-drain overlap
-     as the NOR's output fell, with 0.9 MΩ to recover through. The first redraw, still with the NOR, brought
-     this to 43, 16 and 74 mV at tt, ss_cold and ff_hot. ``delay`` now drives one inverter, and a NAND of
+     as the NOR's output fell, with 0.9 MΩ to recover through. The redraw, still with the NOR, brought this
+     to 43, 16 and 74 mV at tt, ss_cold and ff_hot. ``delay`` now drives one inverter, and a NAND of
      ``clk`` and ``delay_b`` makes the inverted latch clock, so ``delay`` stays within 8 mV of the rails.
-   - The NAND's output rose to the StrongARM across the strap of the old output capacitor COP and put
+   - The NAND's output first rose to the StrongARM across the strap of the old output capacitor COP and put
      0.32 fF on ``fia_outp`` alone. At a riser 11 µm left of the centre, with COP gone, it still put 0.15 fF
-     more on ``fia_outp`` than on ``fia_outn``. Both kicked the outputs apart as the latch fired, and the
-     comparator decided wrongly at ±1 mV. The riser now passes outside the share capacitors, 22.3 µm left.
+     more on ``fia_outp`` than on ``fia_outn``, kicked the outputs apart as the latch fired, and the
+     comparator decided wrongly at ±1 mV at ss_cold. The riser now passes outside the share capacitors,
+     22.3 µm left, where it puts 0.16 fF on each output.
    - The latch-clock inverter drawn on one side of the StrongARM put 0.27 fF more on ``latn`` than on
      ``latp``, and the latch decided against 10 mV at its input. Equalising that one capacitance in a copy of
      the extracted netlist made the decision right, and the inverter is now split into mirrored halves.
    - An inverter on ``delay`` with a 1 µm long PMOS, to switch late as the NOR did, fired the latch 17 ns
-     after the clock at tt and drew crowbar current at ff_hot. It is a 0.42/0.15 µm PMOS again, and the delay
-     resistor is 80.6 µm instead of 92.6 µm, which moved the decision at ss_cold from 19.62 to 18.36 ns.
+     after the clock at tt, and the comparator decided wrongly at ss_cold. It is a 0.42/0.15 µm PMOS again,
+     and the delay resistor is 80.6 µm instead of 92.6 µm, which moved the decision at ss_cold from 19.62 to
+     18.36 ns.
    - The share capacitors of 4.6 µm from the schematic steps above (see the first paragraph).
    - With a faster share-gate edge, on 6 fF of wire instead of 22 fF, the offset change over CM at ss_cold
      read 1.05, 3.26, 1.27, 3.65 and 0.47 mV on the five samples (``signoff sim signoff/amesar.toml
@@ -797,7 +799,8 @@ three faults, so the DAC fault's 15 SNDR reruns ran two at a time again. A run o
 only documents, took 1520 s. The two logic faults then moved to ``signoff/logic.toml``, beside a copy of
 the ``logic_bench`` row, where they are caught in 18 s, and the DAC fault alone took 114 s on every core.
 The whole CI run of b44cbf0 took 1213 s with the same figures. With the redrawn comparator the whole CI run
-of 69f2528 took 1255 s, 1062 s of it in the rows and 108 s in the DAC fault.
+of 69f2528 took 1255 s, 1062 s of it in the rows and 108 s in the DAC fault, and that of f426e02 1174 s with
+the same figures.
 
 Model
 -----

@@ -20,9 +20,9 @@ parks the capacitor arrays.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit 69f2528 on a fresh
-clone, which differs from this revision only in its documents, unless the row names another run. The
-comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit f426e02 on a fresh
+clone, which differs from this revision only in its documents, unless the row names another run. The run of
+69f2528, the first with the redrawn comparator, gave the same figures. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
@@ -185,12 +185,13 @@ plan is kept in `doc/design_review.rst`, and the design failures met so far, wit
 
 ## Run times
 
-A whole CI run, `bash .ci/run` on a fresh clone of commit 69f2528 with an empty HOME, took 1255 s of wall time
-on an 8-core machine, under the 25-minute budget: 1062 s in the rows of `signoff run signoff/amesar.toml`,
-108 s in its planted DAC fault, and under half a minute each for `signoff/comparator.toml` and
-`signoff/logic.toml`. The run of b44cbf0 on the same machine, with the old drawing of the comparator, took
+A whole CI run, `bash .ci/run` on a fresh clone of commit f426e02 with an empty HOME, took 1174 s of wall time
+on an 8-core machine, under the 25-minute budget: 1002 s in the rows of `signoff run signoff/amesar.toml`,
+99 s in its planted DAC fault, and under half a minute each for `signoff/comparator.toml` and
+`signoff/logic.toml`. The run of 69f2528 took 1255 s (1062 s and 108 s). The run of b44cbf0 on the same
+machine, with the old drawing of the comparator, took
 1213 s, and the landing CI of 2e78aaf, the last revision with the old drawing, passed in 1291 s. No landing
-run of 69f2528 is timed yet.
+run of these commits is timed yet.
 
 The longest decks are `adc_wake` at each corner, 288 to 290 s of wall time each in the 29da5eb run, and the
 five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. Run again in one

@@ -9,7 +9,7 @@ each decision with a comparator made of a dynamic floating inverter amplifier (F
 latch. It has no static bias, so it draws only leakage between conversions and in power-down. It runs
 from 1.62 to 1.98 V and 0 to 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
-Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 11:43 UTC, checked out at 69f2528, unless the text names another run. The source column
+Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 12:37 UTC, checked out at f426e02, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
 an xschem schematic with estimated wire loads, "converter" is the whole converter on transistors (schematic
 sampler and DAC with the extracted comparator, and the SAR logic in Icarus through ngspice's d_cosim), and
