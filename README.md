@@ -189,9 +189,8 @@ A whole CI run, `bash .ci/run` on a fresh clone of commit f426e02 with an empty 
 on an 8-core machine, under the 25-minute budget: 1002 s in the rows of `signoff run signoff/amesar.toml`,
 99 s in its planted DAC fault, and under half a minute each for `signoff/comparator.toml` and
 `signoff/logic.toml`. The run of 69f2528 took 1255 s (1062 s and 108 s). The run of b44cbf0 on the same
-machine, with the old drawing of the comparator, took
-1213 s, and the landing CI of 2e78aaf, the last revision with the old drawing, passed in 1291 s. No landing
-run of these commits is timed yet.
+machine, with the old drawing of the comparator, took 1213 s, and the landing CI of 2e78aaf, the last
+revision with the old drawing, passed in 1291 s. No landing run of these commits is timed yet.
 
 The longest decks are `adc_wake` at each corner, 288 to 290 s of wall time each in the 29da5eb run, and the
 five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. Run again in one
