@@ -292,6 +292,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Stack via2 and via3 at x, from a metal2 lane at y to metal4 at top_y
+proc via_stack {x y top_y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.21}] [expr {min($y, $top_y) - 0.3}] [expr {$x + 0.21}] [expr {max($y, $top_y) + 0.3}]
+    via3 $x $top_y
+}
+
 proc via3 {x y} {
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
@@ -494,9 +501,8 @@ foreach {net x channels} $risers {
 
 # Join the capacitors' top plates on metal4 from a via stack on their lanes
 set plate_edges {}
-set plate_taps {}
 proc capacitor {inst size side y} {
-    global mim_inner plate_edges plate_taps
+    global mim_inner plate_edges tap_at
     lassign [mim_extent $size] width length half_x half_y
     set sign [expr {$side eq "left" ? -1 : 1}]
     set x [expr {$sign * ($mim_inner + $half_x)}]
@@ -505,23 +511,23 @@ proc capacitor {inst size side y} {
     lappend plate_edges [expr {$x - $half_x}] [expr {$x + $half_x}]
 
     # Note where the bottom plate can take a via, between the top plate and the cell's own via row
-    lappend plate_taps $inst [expr {$x + $sign * ($width / 2.0 - 0.15)}] $y
-    return [list [expr {$x - $sign * ($half_x - 0.395)}] $x]
+    set tap_at($inst) [list [expr {$x + $sign * ($width / 2.0 - 0.15)}] $y]
+
+    # Return the inner edge of the top plate's metal4
+    return [expr {$x - $sign * ($half_x - 0.395)}]
 }
 foreach {inst spec} $mims {
     lassign $spec size side
-    set plate_reach($inst) [capacitor $inst $size $side [dict get $mim_y $inst]]
+    set plate_inner($inst) [capacitor $inst $size $side [dict get $mim_y $inst]]
 }
 foreach {inst net lane x} {CSP sharep fia_n.s -8.6 CSN sharen fia_n.s 8.6 CRES top clock_p.s 8.6} {
     set y $track($lane.$net)
-    via2 $x $y
-    via3 $x $y
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    via_stack $x $y $y
     reach $lane.$net $x
-    rect m4 $x [expr {$y - 0.2}] [lindex $plate_reach($inst) 0] [expr {$y + 0.2}]
+    rect m4 $x [expr {$y - 0.2}] $plate_inner($inst) [expr {$y + 0.2}]
 }
+
 # Run the bottom plate lane of the reservoir under its plate to a tab of the plate
-foreach {inst x y} $plate_taps {set tap_at($inst) [list $x $y]}
 lassign $tap_at(CRES) x y
 via2 $x $track(clock_n.s.bot)
 rect m3 [expr {$x - 0.2}] [expr {$track(clock_n.s.bot) - 0.165}] [expr {$x + 0.2}] $y
@@ -548,11 +554,7 @@ foreach key [array names span] {
 
 # Draw the upper lanes on metal4 and drop each gate's stub to its lane
 foreach {key x} $drops {
-    set y $track($key)
-    set lane_y [expr {$y - [dict get $upper $key]}]
-    via2 $x $y
-    rect m3 [expr {$x - 0.21}] [expr {min($y, $lane_y) - 0.3}] [expr {$x + 0.21}] [expr {max($y, $lane_y) + 0.3}]
-    via3 $x $lane_y
+    via_stack $x $track($key) [expr {$track($key) - [dict get $upper $key]}]
 }
 foreach key [dict keys $upper] {
     lassign $span($key) left right
