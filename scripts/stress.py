@@ -123,6 +123,14 @@ def resolve(net, prefix, ports):
     return f"{prefix}.{net}" if prefix else net
 
 
+def enter(subcircuits, shown, nets, model, prefix, ports):
+    """Port map and body of a subcircuit instance, its nets resolved in the instance's own scope."""
+    formal, body = subcircuits[model]
+    if len(formal) != len(nets):
+        raise StressError(f"{shown} has {len(nets)} nets, {model} has {len(formal)} ports")
+    return {port: resolve(net, prefix, ports) for port, net in zip(formal, nets)}, body
+
+
 def descend(subcircuits, lines, path):
     """Prefix, port map and body of the subcircuit at an instance path such as xhold_0p3.xsampler."""
     prefix, ports = "", {}
@@ -134,10 +142,7 @@ def descend(subcircuits, lines, path):
         name, nets, model = instance(matches[0])
         if model not in subcircuits:
             raise StressError(f"{name} is an instance of {model}, which no netlist defines")
-        formal, lines = subcircuits[model]
-        if len(formal) != len(nets):
-            raise StressError(f"{name} has {len(nets)} nets, {model} has {len(formal)} ports")
-        ports = {port: resolve(net, prefix, ports) for port, net in zip(formal, nets)}
+        ports, lines = enter(subcircuits, name, nets, model, prefix, ports)
         prefix = f"{prefix}.{name}" if prefix else name
     return prefix, ports, lines
 
@@ -160,10 +165,7 @@ def devices(subcircuits, path, top):
                     raise StressError(f"{full} is a {model}, which has no voltage rating here")
                 found.append((full, mos[1], tuple(resolve(net, prefix, ports) for net in nets), mos[2]))
             elif model in subcircuits:
-                formal, body = subcircuits[model]
-                if len(formal) != len(nets):
-                    raise StressError(f"{full} has {len(nets)} nets, {model} has {len(formal)} ports")
-                walk(full, {port: resolve(net, prefix, ports) for port, net in zip(formal, nets)}, body)
+                walk(full, *enter(subcircuits, full, nets, model, prefix, ports))
             elif not model.startswith(KIT):
                 raise StressError(f"{full} is an instance of {model}, which no netlist defines")
 
@@ -185,11 +187,7 @@ def nets(subcircuits, path, top):
             if kind == "x":
                 name, local, model = instance(words)
                 if model in subcircuits:
-                    formal, body = subcircuits[model]
-                    if len(formal) != len(local):
-                        raise StressError(f"{prefix}.{name} has {len(local)} nets, {model} has {len(formal)} ports")
-                    inner = {port: resolve(net, prefix, ports) for port, net in zip(formal, local)}
-                    walk(f"{prefix}.{name}", inner, body)
+                    walk(f"{prefix}.{name}", *enter(subcircuits, f"{prefix}.{name}", local, model, prefix, ports))
                 elif not model.startswith(KIT):
                     raise StressError(f"{prefix}.{name} is an instance of {model}, which no netlist defines")
             elif kind in TERMINALS:
