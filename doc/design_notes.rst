@@ -463,8 +463,9 @@ Comparator floorplan
    ============  =================  ===================  ============================
 
    The budget of 5 fF on each clock net and 15 fF on the four is not met. Each net's gates lie in both rows
-   of a pair, so the net needs a lane in both gate channels and a riser across both rows, and its eight
-   gates and drains alone carry 2 to 3 fF of poly, contacts and stubs. The NAND's output and ``done_n``
+   of a pair, so the net needs a lane in both gate channels and a riser across both rows, and its gates and
+   drains carry about 2 to 3 fF by themselves, an estimate from nets with only a strap (``quench``, 0.42 fF).
+   Where ``clkd`` and ``fia_clkb`` share their 1.75 fF was not traced. The NAND's output and ``done_n``
    carry more than before, since they now cross the FIA rows outside the share capacitors. The MIM
    capacitors stand beside the rows, not over them. Each row carries metal3 risers, and a capacitor's top
    plate must keep 1.34 µm from any metal3 of another net (capm.11 of the kit's rules), so no row is free
