@@ -376,6 +376,12 @@ capacitances, and ``comparator_offset`` with ``adc_transitions`` at 20 mismatch 
        ff_hot, and the offset sensitivity of each device at ss_cold is in the design notes.
      - ``make population`` (``doc/mc.rst``), ``major_transitions_mismatch`` over codes 256, 496, 512, 528
        and 768, ``make sensitivity``.
+   * - R28
+     - The Pins text allowed vref before vdda, when the samplers' drain junctions conduct, and left vddd
+       free of vdda, which fails the power-down current.
+     - erodes margin
+     - The Pins text states both rules.
+     - No bench runs either case.
 
 Review of the plan for the major transitions and the floorplan
 --------------------------------------------------------------

@@ -50,8 +50,8 @@ blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
 | The same at 0 C, 1.98 V (project) | ≥ 0 mV | extracted | | −234 mV, pending | −206 mV, pending |
 | Largest excursion of a clock or logic net beyond the rails, comparator, same cases (project) | ≤ 100 mV | extracted | 152 mV, pending | 139 mV, pending | 161 mV, pending |
 | The same at 0 C, 1.98 V (project) | ≤ 100 mV | extracted | | 153 mV, pending | 176 mV, pending |
-| Supply order, vref first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 182 mV, 1.28 µA | 189 mV, 1.80 µA | 176 mV, 0.71 µA |
-| Supply order, vdda first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 269 mV, 1.41 µA | 247 mV, 2.03 µA | 263 mV, 0.74 µA |
+| Comparator alone, supply order, vref first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 182 mV, 1.28 µA | 189 mV, 1.80 µA | 176 mV, 0.71 µA |
+| Comparator alone, supply order, vdda first: junction margin, vref current (project) | ≥ 0 mV, ≤ 10 µA | extracted | 269 mV, 1.41 µA | 247 mV, 2.03 µA | 263 mV, 0.74 µA |
 | Junction and gate margins, sampler (project) | ≥ 0 mV | schematic | 90.3, 12.7 mV | 41.5, 12.5 mV | 72.6, 15.7 mV |
 | Sampler droop over the 6.56 µs hold, 1.5 V pin, larger of the static and the switched hold (project) | ≤ 1.17 mV (ff, 85 C, 1.62 V) | schematic | | | 0.42 mV |
 | Comparator noise, estimate from `.noise` (stretch) | ≤ 400 µV | extracted | 200 µV | 262 µV | 204 µV |
@@ -134,15 +134,22 @@ To run one bench at one corner while designing, use `signoff sim signoff/amesar.
 |---|---|---|
 | vinp, vinn | analog in | differential input, ±1.2 V full scale at a common mode of 0.8 to 1.0 V, each pin anywhere from 0 V to vdda |
 | vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
-| vdda, vddd, vss | supply | analog supply, logic supply, common ground |
+| vdda, vddd, vss | supply | analog supply, logic supply at the voltage of vdda, common ground |
 | clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
 | rst_n | in | asynchronous reset, active low |
 | pd | in | power-down, active high, sampled on rising edges of clk |
 | data[9:0] | out | straight binary, 1023 at +1.2 V |
 | valid | out | high for one clock after each conversion |
 
-vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
-comparator is forward biased by more than 0.12 V (`comparator_power_up`).
+Bring vdda up before vref. If vref rises first, it charges the capacitor arrays through the samplers' PMOS drain
+junctions into the unpowered vdda well. The converter still converts correctly once both supplies are up, but those
+junctions conduct while vref rises. The comparator alone, with each supply ramped over 1 µs in either order, draws at
+most 2.1 µA from vref and has no junction forward biased by more than 0.12 V (`comparator_power_up`). These figures
+do not hold for the whole macro when vref rises first.
+
+Keep vddd at the voltage of vdda. With vddd well below vdda (1.62 against 1.98 V at ff, 85 C) the power-down current
+of vdda and vref exceeds its 100 nA limit, because the high level of `sample` leaves the samplers' PMOS devices partly
+on.
 
 ## Operation
 

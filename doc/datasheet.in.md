@@ -19,15 +19,22 @@ sampler and DAC with the extracted comparator, and the SAR logic in Icarus throu
 |---|---|---|
 | vinp, vinn | analog in | differential input, ±1.2 V full scale at a common mode of 0.8 to 1.0 V, each pin anywhere from 0 V to vdda |
 | vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
-| vdda, vddd, vss | supply | analog supply, logic supply, common ground |
+| vdda, vddd, vss | supply | analog supply, logic supply at the voltage of vdda, common ground |
 | clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
 | rst_n | in | asynchronous reset, active low |
 | pd | in | power-down, active high, sampled on rising edges of clk |
 | data[9:0] | out | straight binary, 1023 at +1.2 V |
 | valid | out | high for one clock after each conversion |
 
-vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
-comparator is forward biased by more than 0.12 V (`comparator_power_up`).
+Bring vdda up before vref. If vref rises first, it charges the capacitor arrays through the samplers' PMOS drain
+junctions into the unpowered vdda well. The converter still converts correctly once both supplies are up, but those
+junctions conduct while vref rises. The comparator alone, with each supply ramped over 1 µs in either order, draws at
+most 2.1 µA from vref and has no junction forward biased by more than 0.12 V (`comparator_power_up`). These figures
+do not hold for the whole macro when vref rises first.
+
+Keep vddd at the voltage of vdda. With vddd well below vdda (1.62 against 1.98 V at ff, 85 C) the power-down current
+of vdda and vref exceeds its 100 nA limit, because the high level of `sample` leaves the samplers' PMOS devices partly
+on.
 
 ## Operation
 
