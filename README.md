@@ -22,7 +22,7 @@ parks the capacitor arrays.
 
 Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit f426e02 on a fresh
 clone, which differs from this revision only in its documents, unless the row names another run. The run of
-69f2528, the first with the redrawn comparator, gave the same figures. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
+69f2528, the first with the redrawn comparator, and the run of 65c2fa7 gave the same figures. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
 (1.98 V, 85 C, passives low). Rows without a sample count are run without mismatch.
@@ -199,6 +199,11 @@ on an 8-core machine, under the 25-minute budget: 1002 s in the rows of `signoff
 machine, with the old drawing of the comparator, took 1213 s, and the landing CI of 2e78aaf, the last
 revision with the old drawing, passed in 1291 s. No landing run of these commits is timed yet.
 
+The run of 65c2fa7, which changed only words, took 1827 s on a fresh clone with an empty HOME, over the 25-minute
+budget and the specification's aim of 30 minutes. The same decks ran about 1.5 times slower on the machine of that
+run: 1573 s in the rows of `signoff run signoff/amesar.toml`, and 431 to 441 s of wall time for each `adc_wake`.
+No deck was timed alone on that machine, so its CPU time for `adc_wake` is not known.
+
 The longest decks are `adc_wake` at each corner, 288 to 290 s of wall time each in the 29da5eb run, and the
 five `adc_transitions` samples at ss_cold, 244 to 263 s, which now search five transitions. Run again in one
 ngspice thread from that run's folder, with eight other runs on the machine, `adc_wake` at ss_cold took 271 s
@@ -207,5 +212,5 @@ mismatch run 15 samples of `comparator_offset` and five of `adc_transitions` at 
 `make population` and `make corners` run outside CI. `make population` took about 49 minutes with 8 jobs on
 the redrawn comparator.
 
-The datasheet, `doc/datasheet.md`, and its plots were written by `scripts/datasheet.py` from that CI run's
-folder, with the datasheet template of this revision.
+The datasheet, `doc/datasheet.md`, was written by `scripts/datasheet.py` from the CI run of 65c2fa7, whose plots
+were byte-identical to those of the f426e02 run.

@@ -9,7 +9,7 @@ each decision with a comparator made of a dynamic floating inverter amplifier (F
 latch. It has no static bias, so it draws only leakage between conversions and in power-down. It runs
 from 1.62 to 1.98 V and 0 to 85 C with a 1.6 MHz clock and a 1.2 V reference.
 
-Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-26 12:37 UTC, checked out at f426e02, unless the text names another run. The source column
+Every figure in this datasheet comes from `signoff run signoff/amesar.toml` of 2026-12-27 00:19 UTC, checked out at 65c2fa7, unless the text names another run. The source column
 says what was simulated: "extracted" is the drawn comparator's capacitance-only extraction, "schematic" is
 an xschem schematic with estimated wire loads, "converter" is the whole converter on transistors (schematic
 sampler and DAC with the extracted comparator, and the SAR logic in Icarus through ngspice's d_cosim), and
@@ -21,15 +21,22 @@ sampler and DAC with the extracted comparator, and the SAR logic in Icarus throu
 |---|---|---|
 | vinp, vinn | analog in | differential input, ±1.2 V full scale at a common mode of 0.8 to 1.0 V, each pin anywhere from 0 V to vdda |
 | vref | analog in | 1.2 V reference for the DAC drivers and the FIA share capacitors |
-| vdda, vddd, vss | supply | analog supply, logic supply, common ground |
+| vdda, vddd, vss | supply | analog supply, logic supply at the voltage of vdda, common ground |
 | clk | in | 1.6 MHz conversion clock, 16 clocks per conversion |
 | rst_n | in | asynchronous reset, active low |
 | pd | in | power-down, active high, sampled on rising edges of clk |
 | data[9:0] | out | straight binary, 1023 at +1.2 V |
 | valid | out | high for one clock after each conversion |
 
-vdda and vref may rise in either order. With each ramped over 1 µs, vref draws at most 2.1 µA and no junction of the
-comparator is forward biased by more than 0.12 V (`comparator_power_up`).
+Bring vdda up before vref. If vref rises first, it charges the capacitor arrays through the samplers' PMOS drain
+junctions into the unpowered vdda well. The converter still converts correctly once both supplies are up, but those
+junctions conduct while vref rises. The comparator alone, with each supply ramped over 1 µs in either order, draws at
+most 2.1 µA from vref and has no junction forward biased by more than 0.12 V (`comparator_power_up`). These figures
+do not hold for the whole macro when vref rises first.
+
+Keep vddd at the voltage of vdda. With vddd well below vdda (1.62 against 1.98 V at ff, 85 C) the power-down current
+of vdda and vref exceeds its 100 nA limit, because the high level of `sample` leaves the samplers' PMOS devices partly
+on.
 
 ## Operation
 
@@ -108,10 +115,10 @@ in signoff/pending.
 | Comparator gate and drain-source margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | extracted |  | −234 (0 C, 1.98 V) | −206 (0 C, 1.98 V) | open, listed in signoff/pending |
 | Largest excursion of any clock or logic net in the comparator above its vdda or below vss, +-1 mV at CM 0.2 to 1.0 V, full scale and over range | ≤ 100 mV | extracted | 152 | 139 | 161 | open, listed in signoff/pending |
 | Comparator clock excursion at the crossings of slow and fast process with 0 C and 1.98 V | ≤ 100 mV | extracted |  | 153 (0 C, 1.98 V) | 176 (0 C, 1.98 V) | open, listed in signoff/pending |
-| Comparator junction margin to 0.3 V while vref rises before vdda, each over 1 us | ≥ 0 mV | extracted | 182 | 189 | 176 | met |
-| Comparator junction margin to 0.3 V while vdda rises before vref, each over 1 us | ≥ 0 mV | extracted | 269 | 247 | 263 | met |
-| Largest vref current while vref rises before vdda over 1 us; charging the share capacitors takes about 1 uA, a forward-biased junction takes hundreds | ≤ 10 uA | extracted | 1.28 | 1.80 | 0.712 | met |
-| Largest vref current while vdda rises before vref over 1 us | ≤ 10 uA | extracted | 1.41 | 2.03 | 0.742 | met |
+| Comparator alone, junction margin to 0.3 V while vref rises before vdda, each over 1 us | ≥ 0 mV | extracted | 182 | 189 | 176 | met |
+| Comparator alone, junction margin to 0.3 V while vdda rises before vref, each over 1 us | ≥ 0 mV | extracted | 269 | 247 | 263 | met |
+| Comparator alone, largest vref current while vref rises before vdda over 1 us; charging the share capacitors takes about 1 uA, a forward-biased junction takes hundreds | ≤ 10 uA | extracted | 1.28 | 1.80 | 0.712 | met |
+| Comparator alone, largest vref current while vdda rises before vref over 1 us | ≤ 10 uA | extracted | 1.41 | 2.03 | 0.742 | met |
 | Margin of the largest source or drain forward bias in the samplers at 0.3 and 1.5 V pins to 0.3 V | ≥ 0 mV | schematic | 90.3 | 41.5 | 72.6 | met |
 | Margin of the largest gate-to-source or gate-to-drain voltage in the samplers at 0.3 and 1.5 V pins to the corner's vdda + 0.1 V | ≥ 0 mV | schematic | 12.7 | 12.5 | 15.7 | met |
 | Sampler junction margin at the crossings of slow and fast process with 0 C and 1.98 V | ≥ 0 mV | schematic |  | 7.07 (0 C, 1.98 V, vddd 1.98) | 62.4 (0 C, 1.98 V, vddd 1.98) | met |
