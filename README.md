@@ -21,7 +21,8 @@ parks the capacitor arrays.
 ## Results
 
 Every figure below comes from `signoff run signoff/amesar.toml` in the CI run of commit f426e02 on a fresh
-clone, which differs from this revision only in its documents, unless the row names another run. The run of
+clone, which differs from this revision only in its documents and in the `about` texts of four rows, unless
+the row names another run. The run of
 69f2528, the first with the redrawn comparator, and the run of 65c2fa7 gave the same figures. The comparator is drawn and runs on its capacitance-only extraction (source "extracted"); the sampler
 and the DAC are schematics, so a converter figure comes from the extracted comparator inside schematic
 blocks (source "converter"). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot
